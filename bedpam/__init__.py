@@ -1,0 +1,1 @@
+"""bedpam: PAM-4 segmented-MZM transmitter front end on SKY130."""

@@ -1,0 +1,125 @@
+"""Run a bench deck outside signoff, at a corner of process, supply and temperature."""
+
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SPREADS = ("nom", "high", "low")
+FAILURE_MARKS = ("Error", "ERROR", "aborted", "Timestep too small", "failed!")
+
+# named corners of the limits file, for short command lines
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.8, temp=27, res="nom", cap="nom"),
+    "ss_cold": dict(process="ss", vdd=1.62, temp=-40, res="high", cap="high"),
+    "ff_hot": dict(process="ff", vdd=1.98, temp=100, res="low", cap="low"),
+}
+
+
+def model_lines(process, res="nom", cap="nom", mismatch=False):
+    if process not in PROCESSES:
+        raise ValueError(f"unknown process corner {process!r}")
+    if res not in SPREADS or cap not in SPREADS:
+        raise ValueError(f"resistor and capacitor spreads are nom, high or low, not {res!r}, {cap!r}")
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    if not kit.is_dir():
+        raise FileNotFoundError(f"no SKY130 combined models under {kit}")
+    switch = 1 if mismatch else 0
+    lines = [
+        f".param MC_MM_SWITCH={switch}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {kit}/continuous/parameters_fet_{process}.spice",
+        f".include {kit}/continuous/parameters_res_{res}.spice",
+        f".include {kit}/continuous/parameters_cap_{cap}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {kit}/continuous/models_{part}.spice")
+    lines += [
+        f".include {kit}/corners/{process}.spice",
+        f".include {kit}/corners/{process}/specialized_cells.spice",
+    ]
+    return lines
+
+
+def header(process, vdd, temp, vdrv=None, res="nom", cap="nom", params=None, seed=1, mismatch=False):
+    """Models, seed, temperature and supply parameters of one corner, as deck lines."""
+    vdrv = vdd if vdrv is None else vdrv
+    lines = [f"* {process}, vdd {vdd} V, vdrv {vdrv} V, {temp} C, res {res}, cap {cap}"]
+    lines += model_lines(process, res, cap, mismatch)
+    lines += [f".option seed={seed}", f".temp {temp}", f".param vdd={vdd}", f".param vdrv={vdrv}"]
+    for name, value in (params or {}).items():
+        lines.append(f".param {name}={value}")
+    return lines
+
+
+def compose(bench, cells, process, vdd, temp, vdrv=None, res="nom", cap="nom",
+            params=None, seed=1, mismatch=False):
+    """Deck text: the bench's title, models, parameters, cells, then the bench body."""
+    text = pathlib.Path(bench).read_text()
+    title, _, body = text.partition("\n")
+    lines = [title] + header(process, vdd, temp, vdrv, res, cap, params, seed, mismatch)
+    for cell in cells:
+        lines.append(f".include {pathlib.Path(cell).resolve()}")
+    # benches name project files from $ROOT, as signoff's runs do
+    return "\n".join(lines) + "\n" + body.replace("$ROOT", str(pathlib.Path.cwd().resolve()))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", nargs="?", help="bench deck; without it only the header is written")
+    parser.add_argument("--cells", nargs="*", default=[], help="subcircuit netlists to include")
+    parser.add_argument("--corner", choices=sorted(CORNERS), help="a named corner of the limits file")
+    parser.add_argument("--process", choices=PROCESSES)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--vdrv", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--res", choices=SPREADS)
+    parser.add_argument("--cap", choices=SPREADS)
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--mismatch", action="store_true")
+    parser.add_argument("--dir", default="build/run", help="run folder")
+    parser.add_argument("--run", action="store_true", help="run ngspice in the run folder")
+    args = parser.parse_args(argv)
+
+    corner = dict(CORNERS.get(args.corner or "tt"))
+    for key in ("process", "vdd", "temp", "res", "cap"):
+        if getattr(args, key) is not None:
+            corner[key] = getattr(args, key)
+    params = dict(item.split("=", 1) for item in args.param)
+    folder = pathlib.Path(args.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    if args.bench is None:
+        path = folder / "header.sp"
+        path.write_text("\n".join(header(corner["process"], corner["vdd"], corner["temp"], args.vdrv,
+                                          corner["res"], corner["cap"], params, args.seed,
+                                          args.mismatch)) + "\n")
+        print(path)
+        return 0
+    deck = folder / "run.sp"
+    deck.write_text(compose(args.bench, args.cells, corner["process"], corner["vdd"], corner["temp"],
+                            args.vdrv, corner["res"], corner["cap"], params, args.seed, args.mismatch))
+    if not args.run:
+        print(deck)
+        return 0
+    result = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=folder)
+    log = (folder / "run.log").read_text(errors="replace")
+    sys.stdout.write(log)
+    if result.returncode != 0:
+        print(f"deck: ngspice exited {result.returncode}", file=sys.stderr)
+        return 1
+    failures = [line for line in log.splitlines() if any(mark in line for mark in FAILURE_MARKS)]
+    if failures:
+        print(f"deck: ngspice reported a failure: {failures[0].strip()}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

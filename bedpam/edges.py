@@ -1,0 +1,148 @@
+"""Edge timing of the segments: MSB-to-LSB skew and supply-induced edge displacement."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from bedpam.optics import (SEGMENTS, WaveformError, crossings, lane_bits, matched_edges, read_description,
+                           read_raw, report)
+
+SETTLE_SYMBOLS = 2
+
+
+def skew(time, traces, description):
+    """Largest MSB-minus-LSB mean delay over arms and symbol changes in which both bits switch.
+
+    Like edges (0 to 3, 3 to 0) and opposite edges (1 to 2, 2 to 1) are kept
+    apart, so a rise-versus-fall delay difference shows too.
+    """
+    symbols = np.asarray(description["symbols"])
+    bits = lane_bits(description["symbols"])
+    threshold = 0.5 * float(np.median(traces["vdrv_dc"]))
+    edges = {name: matched_edges(time, traces[name], bits[name], description, threshold)
+             for name in SEGMENTS}
+    worst = None
+    for arm in ("a", "b"):
+        msb, lsb = edges[f"seg_{arm}_msb"], edges[f"seg_{arm}_lsb"]
+        groups = {}
+        for index in sorted(set(msb) & set(lsb)):
+            if index < SETTLE_SYMBOLS:
+                continue
+            change = (int(symbols[index - 1]), int(symbols[index]))
+            groups.setdefault(change, []).append(msb[index] - lsb[index])
+        if not groups:
+            raise WaveformError("no symbol change switches both bits")
+        for differences in groups.values():
+            value = abs(float(np.mean(differences)))
+            worst = value if worst is None else max(worst, value)
+    return worst * 1e12
+
+
+def displacement(time_on, traces_on, time_off, traces_off, description):
+    """Peak-to-peak of the edge-by-edge time difference with and without ripple.
+
+    Taken at half the DC rail, per segment and edge direction, the worst kept.
+    """
+    bits = lane_bits(description["symbols"])
+    worst = None
+    for name in SEGMENTS:
+        threshold_on = 0.5 * float(np.median(traces_on["vdrv_dc"]))
+        threshold_off = 0.5 * float(np.median(traces_off["vdrv_dc"]))
+        on = matched_edges(time_on, traces_on[name], bits[name], description, threshold_on)
+        off = matched_edges(time_off, traces_off[name], bits[name], description, threshold_off)
+        for direction in (1, 0):
+            shifts = [on[index] - off[index] for index in on
+                      if index >= SETTLE_SYMBOLS and bits[name][index] == direction]
+            if len(shifts) < 2:
+                raise WaveformError(f"{name} has too few edges to compare")
+            value = float(np.ptp(shifts))
+            worst = value if worst is None else max(worst, value)
+    return worst * 1e12
+
+
+def power_down(time, traces, description, tolerance=0.05):
+    """Supply current while pd is high, and the time from pd falling to full swing.
+
+    The current is averaged over whole ripple periods (125 MHz) before pd falls.
+    The chain delay is found from the last symbols, where every lane must follow
+    its input, and the wake time ends at the first symbol centre from which all
+    four segments stay within tolerance of the rail that the symbol asks for.
+    """
+    unit = description["unit"]
+    falls = [t for t, d in zip(*crossings(time, traces["pd"], 0.5 * float(traces["pd"].max())))
+             if d < 0]
+    if not falls:
+        raise WaveformError("pd never falls")
+    pd_fall = falls[0]
+    period = 8e-9
+    periods = int((pd_fall - 2e-9) // period)
+    if periods < 1:
+        raise WaveformError("pd is high for less than one ripple period")
+    window = (time >= pd_fall - 1e-9 - periods * period) & (time <= pd_fall - 1e-9)
+    current = -(traces["i(vvdd)"] + traces["i(vvdrv)"])
+    span = time[window]
+    idle = np.trapezoid(current[window], span) / (span[-1] - span[0])
+
+    bits = lane_bits(description["symbols"])
+    centres = description["start"] + (np.arange(len(description["symbols"])) + 0.5) * unit
+    best = None
+    for step in range(4 * 32):
+        delay = step * unit / 32
+        instants = centres + delay
+        usable = (instants > pd_fall) & (instants < time[-1])
+        if usable.sum() < 20:
+            break
+        errors = np.zeros(usable.sum())
+        for name in SEGMENTS:
+            rail = np.interp(instants[usable], time, traces["vdrv"])
+            value = np.interp(instants[usable], time, traces[name])
+            errors = np.maximum(errors, np.abs(value - bits[name][usable] * rail) / rail)
+        tail_error = errors[-10:].max()
+        if best is None or tail_error < best[0]:
+            best = (tail_error, instants[usable], errors)
+    if best is None or best[0] > tolerance:
+        raise WaveformError("the lanes do not follow their inputs at full swing by the end of the run")
+    _, instants, errors = best
+    failing = np.nonzero(errors > tolerance)[0]
+    awake = instants[0] if failing.size == 0 else instants[failing[-1] + 1]
+    return idle * 1e6, (awake - pd_fall) * 1e9
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("skew", help="MSB-to-LSB skew of one run")
+    one.add_argument("raw")
+    one.add_argument("--stim", required=True)
+    two = commands.add_parser("ripple", help="edge displacement between a run with ripple and one without")
+    two.add_argument("raw_on")
+    two.add_argument("raw_off")
+    two.add_argument("--stim", required=True)
+    three = commands.add_parser("pd", help="power-down current and wake-up time")
+    three.add_argument("raw")
+    three.add_argument("--stim", required=True)
+    args = parser.parse_args(argv)
+    names = list(SEGMENTS) + ["vdrv_dc"]
+    try:
+        description = read_description(args.stim)
+        if args.command == "pd":
+            time, traces = read_raw(args.raw, names + ["vdrv", "pd", "i(vvdd)", "i(vvdrv)"])
+            idle, wake = power_down(time, traces, description)
+            figures = {"idle_ua": idle, "wake_ns": wake}
+        elif args.command == "skew":
+            time, traces = read_raw(args.raw, names)
+            figures = {"skew_ps": skew(time, traces, description)}
+        else:
+            time_on, traces_on = read_raw(args.raw_on, names)
+            time_off, traces_off = read_raw(args.raw_off, names)
+            figures = {"edge_pp_ps": displacement(time_on, traces_on, time_off, traces_off, description)}
+    except WaveformError as error:
+        print(f"edges: {error}", file=sys.stderr)
+        return 1
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

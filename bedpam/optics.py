@@ -1,0 +1,370 @@
+"""Optical levels of the segmented push-pull MZM from simulated segment voltages."""
+
+import argparse
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+VPIL = 1.5  # V cm
+LENGTHS_UM = (988.0, 512.0)
+SEGMENTS = ("seg_a_msb", "seg_a_lsb", "seg_b_msb", "seg_b_lsb")
+PHASES_PER_UNIT = 64
+SEARCH_UNITS = 4
+
+
+class WaveformError(Exception):
+    """A raw file or stimulus description that cannot be used."""
+
+
+# raw files
+
+def read_raw(path, names):
+    """Time and the named traces of a transient raw file, as float arrays."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such raw file")
+    try:
+        from spicelib import RawRead
+        raw = RawRead(str(path), verbose=False)
+        time = np.abs(np.asarray(raw.get_trace("time").get_wave(0), dtype=float))
+        available = {name.lower(): name for name in raw.get_trace_names()}
+    except Exception as error:  # spicelib raises many kinds on a damaged file
+        raise WaveformError(f"{path}: not a readable ngspice raw file ({error})") from error
+    traces = {}
+    for name in names:
+        key = _trace_key(name, available)
+        if key is None:
+            raise WaveformError(f"{path}: no trace {name}; it has {sorted(available.values())}")
+        traces[name] = np.asarray(raw.get_trace(key).get_wave(0), dtype=float)
+        if len(traces[name]) != len(time):
+            raise WaveformError(f"{path}: trace {name} is truncated")
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise WaveformError(f"{path}: time axis is empty or not increasing")
+    for name, values in traces.items():
+        if not np.all(np.isfinite(values)):
+            raise WaveformError(f"{path}: trace {name} holds non-numbers")
+    return time, traces
+
+
+def _trace_key(name, available):
+    name = name.lower()
+    candidates = [name, f"v({name})"]
+    if name.startswith("i(") and name.endswith(")"):
+        candidates.append(name[2:-1] + "#branch")
+    for candidate in candidates:
+        if candidate in available:
+            return available[candidate]
+    return None
+
+
+def read_description(path):
+    path = pathlib.Path(path)
+    try:
+        description = json.loads(path.read_text())
+        for key in ("unit", "start", "preamble", "symbols"):
+            description[key]
+    except (OSError, ValueError, KeyError) as error:
+        raise WaveformError(f"{path}: not a stimulus description ({error})") from error
+    return description
+
+
+# optics
+
+def phase_scale(length_um):
+    """Phase per volt of arm difference for one segment, in rad/V."""
+    return math.pi * length_um * 1e-4 / VPIL
+
+
+def intensity(segments, lengths_um=LENGTHS_UM):
+    """Quadrature-biased intensity of the push-pull MZM, 0 to 1."""
+    msb, lsb = lengths_um
+    dphi = (phase_scale(msb) * (segments["seg_a_msb"] - segments["seg_b_msb"])
+            + phase_scale(lsb) * (segments["seg_a_lsb"] - segments["seg_b_lsb"]))
+    return 0.5 * (1.0 + np.sin(dphi))
+
+
+def equal_spacing_lengths(total_um=1500.0, vdrv=1.8):
+    """MSB and LSB lengths that space the four levels equally under the sine."""
+    low, high = 0.5 * total_um, total_um
+    for _ in range(80):
+        msb = 0.5 * (low + high)
+        theta_m = phase_scale(msb) * vdrv
+        theta_l = phase_scale(total_um - msb) * vdrv
+        if math.sin(theta_m + theta_l) - 3 * math.sin(theta_m - theta_l) > 0:
+            low = msb
+        else:
+            high = msb
+    return msb, total_um - msb
+
+
+def rlm(levels):
+    """Ratio of level mismatch (IEEE Std 802.3, clause 120D.3.1.2)."""
+    v0, v1, v2, v3 = levels
+    mid = 0.5 * (v0 + v3)
+    if v0 == mid:
+        raise WaveformError("outer levels are equal, RLM is undefined")
+    es1 = (v1 - mid) / (v0 - mid)
+    es2 = (v2 - mid) / (v3 - mid)
+    return min(3 * es1, 3 * es2, 2 - 3 * es1, 2 - 3 * es2)
+
+
+# sampling
+
+def sample(time, values, instants):
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise WaveformError("the run is shorter than the symbols it should hold")
+    return np.interp(instants, time, values)
+
+
+def counted(description):
+    """Indices and nominal centres of the symbols that count (the preamble does not)."""
+    unit, start = description["unit"], description["start"]
+    indices = np.arange(description["preamble"], len(description["symbols"]))
+    return indices, start + (indices + 0.5) * unit
+
+
+def eye_centre(time, light, description):
+    """Delay from the nominal symbol centre to the middle of the widest-open phases.
+
+    Samples are grouped by the symbol that was sent, so a stream decoded in the
+    wrong order shows as a closed eye rather than being relabelled. Phases within
+    5% of the best opening count as open, and the middle of that run is taken.
+    """
+    unit = description["unit"]
+    indices, centres = counted(description)
+    sent = np.asarray(description["symbols"])[indices]
+    delays, openings = [], []
+    for step in range(SEARCH_UNITS * PHASES_PER_UNIT):
+        delay = step * unit / PHASES_PER_UNIT
+        if centres[-1] + delay > time[-1]:
+            break
+        values = np.interp(centres + delay, time, light)
+        openings.append(min(values[sent == level + 1].min() - values[sent == level].max()
+                            for level in range(3)))
+        delays.append(delay)
+    if not delays:
+        raise WaveformError("the run ends before the first symbol centre")
+    openings = np.asarray(openings)
+    best = int(np.argmax(openings))
+    if openings[best] <= 0:
+        return delays[best], float(openings[best])
+    first = last = best
+    while first > 0 and openings[first - 1] >= 0.95 * openings[best]:
+        first -= 1
+    while last < len(openings) - 1 and openings[last + 1] >= 0.95 * openings[best]:
+        last += 1
+    middle = (first + last) // 2
+    return delays[middle], float(openings[middle])
+
+
+def levels_at(values, sent):
+    means = []
+    for level in range(4):
+        chosen = values[sent == level]
+        if chosen.size == 0:
+            raise WaveformError(f"the pattern never sends symbol {level}")
+        means.append(float(chosen.mean()))
+    return means
+
+
+def symbol_errors(values, sent, means):
+    """Samples on the wrong side of the thresholds midway between adjacent level means."""
+    thresholds = [0.5 * (means[level] + means[level + 1]) for level in range(3)]
+    errors = 0
+    for value, level in zip(values, sent):
+        low_ok = level == 0 or value > thresholds[level - 1]
+        high_ok = level == 3 or value < thresholds[level]
+        errors += not (low_ok and high_ok)
+    return errors
+
+
+def crossings(time, values, level):
+    """Times at which values cross level, with direction +1 (rising) or -1."""
+    above = values > level
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    t0, t1 = time[change], time[change + 1]
+    v0, v1 = values[change], values[change + 1]
+    instants = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return instants, np.where(above[change + 1], 1, -1)
+
+
+def edge_times(time, values, low, high, after):
+    """20-80% style rise and fall times of every full-swing edge after a time."""
+    rises, falls = [], []
+    low_t, low_d = crossings(time, values, low)
+    high_t, high_d = crossings(time, values, high)
+    events = sorted([(t, "low", d) for t, d in zip(low_t, low_d)]
+                    + [(t, "high", d) for t, d in zip(high_t, high_d)])
+    for (t_first, name_first, d_first), (t_second, name_second, d_second) in zip(events, events[1:]):
+        if t_first < after or d_first != d_second or name_first == name_second:
+            continue
+        if d_first > 0 and name_first == "low":
+            rises.append(t_second - t_first)
+        elif d_first < 0 and name_first == "high":
+            falls.append(t_second - t_first)
+    return rises, falls
+
+
+def lane_bits(symbols):
+    """The bit each segment carries: arm B is the complement of arm A."""
+    symbols = np.asarray(symbols)
+    msb, lsb = (symbols >> 1) & 1, symbols & 1
+    return {"seg_a_msb": msb, "seg_a_lsb": lsb, "seg_b_msb": 1 - msb, "seg_b_lsb": 1 - lsb}
+
+
+def matched_edges(time, values, bits, description, threshold):
+    """Crossing instant of each bit change, in order, keyed by the symbol index it starts.
+
+    Edges are paired with bit changes by order, so the chain may be longer than a
+    unit interval. A count that does not agree means a missing or extra edge.
+    """
+    start = description["start"]
+    changes = np.nonzero(bits[1:] != bits[:-1])[0] + 1
+    instants, directions = crossings(time, values, threshold)
+    keep = instants > start
+    instants, directions = instants[keep], directions[keep]
+    if len(instants) != len(changes):
+        raise WaveformError(f"{len(changes)} bit changes but {len(instants)} crossings")
+    expected = np.where(bits[changes] == 1, 1, -1)
+    if np.any(directions != expected):
+        raise WaveformError("an edge goes the wrong way")
+    return dict(zip(changes.tolist(), instants))
+
+
+# the figures of a PRBS run
+
+def analyse(time, traces, description, lengths_um=LENGTHS_UM):
+    unit = description["unit"]
+    vdrv_dc = float(np.median(traces["vdrv_dc"]))
+    segments = {name: traces[name] for name in SEGMENTS}
+    light = intensity(segments, lengths_um)
+    delay, opening = eye_centre(time, light, description)
+    indices, centres = counted(description)
+    sent = np.asarray(description["symbols"])[indices]
+    instants = centres + delay
+    values = sample(time, light, instants)
+    means = levels_at(values, sent)
+    figures = {
+        "levels": means,
+        "rlm": rlm(means),
+        "symbol_errors": symbol_errors(values, sent, means),
+        "eye_opening": opening,
+        "eye_delay_ps": delay * 1e12,
+    }
+
+    # swing against the rail the symbol asks for
+    msb_bits, lsb_bits = (sent >> 1) & 1, sent & 1
+    rail = sample(time, traces["vdrv"], instants)
+    wanted = {"seg_a_msb": msb_bits, "seg_a_lsb": lsb_bits,
+              "seg_b_msb": 1 - msb_bits, "seg_b_lsb": 1 - lsb_bits}
+    worst = 0.0
+    for name in SEGMENTS:
+        error = np.abs(sample(time, segments[name], instants) - wanted[name] * rail) / rail
+        worst = max(worst, float(error.max()))
+    figures["swing_pct"] = 100.0 * (1.0 - worst)
+
+    # edges at the bumps; a segment with no full-swing edge has no edge time
+    after = description["start"] + description["preamble"] * unit
+    figures["rise_ps"], figures["fall_ps"] = [], []
+    for name in SEGMENTS:
+        rises, falls = edge_times(time, segments[name], 0.2 * vdrv_dc, 0.8 * vdrv_dc, after)
+        figures["rise_ps"].append(max(rises) * 1e12 if rises else math.nan)
+        figures["fall_ps"].append(max(falls) * 1e12 if falls else math.nan)
+
+    # skew and edge jitter at half the DC rail, against the nominal boundaries
+    bits = lane_bits(description["symbols"])
+    delays = {}
+    for name in SEGMENTS:
+        try:
+            edges = matched_edges(time, segments[name], bits[name], description, 0.5 * vdrv_dc)
+        except WaveformError as error:
+            print(f"optics: {name}: {error}, so no skew or jitter", file=sys.stderr)
+            delays = None
+            break
+        delays[name] = np.array([instant - (description["start"] + index * unit)
+                                 for index, instant in edges.items() if index >= description["preamble"]])
+    if delays:
+        figures["skew_ps"] = 1e12 * max(
+            abs(delays[f"seg_{arm}_msb"].mean() - delays[f"seg_{arm}_lsb"].mean()) for arm in "ab")
+        figures["jitter_pp_ps"] = [1e12 * float(np.ptp(delays[name])) for name in SEGMENTS]
+    else:
+        figures["skew_ps"] = math.nan
+        figures["jitter_pp_ps"] = [math.nan] * 4
+
+    # pins and power, where the run saved them
+    if "msb_p" in traces:
+        pins = counted(description)[1]
+        opening_mv = []
+        for bit, pair in ((msb_bits, ("msb_p", "msb_n")), (lsb_bits, ("lsb_p", "lsb_n"))):
+            difference = sample(time, traces[pair[0]] - traces[pair[1]], pins)
+            opening_mv.append(1e3 * (difference[bit == 1].min() - difference[bit == 0].max()))
+        figures["vin_mv"] = min(opening_mv)
+    if "i(vvdd)" in traces:
+        window = (time >= after) & (time <= description["start"] + len(description["symbols"]) * unit)
+        power = -(traces["vdd_src"] * traces["i(vvdd)"] + traces["vdrv_src"] * traces["i(vvdrv)"])
+        span = time[window]
+        figures["power_mw"] = 1e3 * np.trapezoid(power[window], span) / (span[-1] - span[0])
+    return figures
+
+
+def traces_for(power=True):
+    names = list(SEGMENTS) + ["vdrv", "vdrv_dc"]
+    if power:
+        names += ["msb_p", "msb_n", "lsb_p", "lsb_n", "vdd_src", "vdrv_src", "i(vvdd)", "i(vvdrv)"]
+    return names
+
+
+def report(figures, out=None):
+    """Print figures as name = value, one value a line; lists repeat the name."""
+    out = out or sys.stdout
+    for name, value in figures.items():
+        for item in (value if isinstance(value, list) else [value]):
+            if isinstance(item, (int, np.integer)):
+                print(f"{name} = {int(item)}", file=out)
+            else:
+                print(f"{name} = {float(item):.6g}", file=out)
+
+
+def parse_lengths(text):
+    try:
+        values = tuple(float(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"lengths are two numbers in um, not {text!r}")
+    if len(values) != 2 or min(values) <= 0:
+        raise argparse.ArgumentTypeError(f"lengths are two positive numbers in um, not {text!r}")
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("raw", help="ngspice raw file of a PRBS run")
+    parser.add_argument("--stim", help="stimulus description (default: the raw file's name with .json)")
+    parser.add_argument("--lengths", type=parse_lengths, default=LENGTHS_UM,
+                        help="MSB,LSB segment lengths in um (default 988,512)")
+    parser.add_argument("--only", help="comma-separated figures to print")
+    parser.add_argument("--no-power", action="store_true", help="the run saved no pins or supplies")
+    args = parser.parse_args(argv)
+    stim = args.stim or str(pathlib.Path(args.raw).with_suffix(".json"))
+    try:
+        description = read_description(stim)
+        time, traces = read_raw(args.raw, traces_for(not args.no_power))
+        figures = analyse(time, traces, description, args.lengths)
+    except WaveformError as error:
+        print(f"optics: {error}", file=sys.stderr)
+        return 1
+    if args.only:
+        wanted = args.only.split(",")
+        missing = [name for name in wanted if name not in figures]
+        if missing:
+            print(f"optics: no figure {', '.join(missing)}", file=sys.stderr)
+            return 1
+        figures = {name: figures[name] for name in wanted}
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

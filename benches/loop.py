@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+"""Phase margin of the resistive-feedback inverter loop in cml2cmos, once per lane kind."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+LANES = ("segdrv_msb", "segdrv_lsb")
+SOURCE_OHMS = 1250
+WIRE_FARADS = 20e-15
+
+# stand-in for the segment driver input stage, to be removed once segdrv_msb and segdrv_lsb exist
+STAND_IN = """.subckt standin_segdrv in vdd vss
+xn stage in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193
+xp stage in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097
+.ends standin_segdrv
+"""
+
+
+def fail(message):
+    print(f"loop: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"environment variable {name} is not set")
+    return value
+
+
+def statements(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckt(lines, name):
+    for start, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            for end in range(start + 1, len(lines)):
+                if lines[end].lower().startswith(".ends"):
+                    return lines[start:end + 1]
+            fail(f"subckt {name} has no .ends")
+    return None
+
+
+def feedback_resistor(body):
+    """Index of the res_high_po instance and its input and output nets."""
+    devices = [line.split() for line in body]
+    gates_to_drains = {(words[2], words[1]) for words in devices
+                       if len(words) > 5 and words[0][0] in "xX" and "fet_" in words[5]}
+    for index, words in enumerate(devices):
+        if len(words) > 4 and words[0][0] in "xX" and words[4].endswith("res_high_po"):
+            for inner, outer in ((words[1], words[2]), (words[2], words[1])):
+                if (inner, outer) in gates_to_drains:
+                    return index, inner, outer
+    fail("no res_high_po from an inverter output back to its input in cml2cmos")
+
+
+def load_instance(lines, lane):
+    """The lane's segment driver when it is in the netlist, else the stand-in."""
+    cell = subckt(lines, lane)
+    if cell is None:
+        return "xload out vdd 0 standin_segdrv"
+    nets = {"in": "out", "vdd": "vdd", "vdrv": "vdrv", "vss": "0"}
+    ports = [port for port in cell[0].split()[2:] if "=" not in port]
+    if "in" not in [port.lower() for port in ports]:
+        fail(f"{lane} has no port named in for the converter output")
+    return "xload " + " ".join(nets.get(port.lower(), f"load_{port}") for port in ports) + f" {lane}"
+
+
+def deck(header, netlist, cell, lane):
+    lines = statements(netlist.read_text())
+    ports = [word for word in cell[0].split()[2:] if "=" not in word]
+    body = list(cell[1:-1])
+    index, inner, outer = feedback_resistor(body)
+
+    # the resistor end at the inverter output moves to loop_load, and the output net becomes a port
+    if outer in ports:
+        fail(f"feedback resistor drives port {outer}, expected an internal net")
+    words = body[index].split()
+    words[1:3] = [inner, "loop_load"] if words[1] == inner else ["loop_load", inner]
+    body[index] = " ".join(words)
+    modified = [f".subckt cml2cmos_loop {' '.join(ports)} {outer} loop_load", *body, ".ends cml2cmos_loop"]
+
+    nets = {"inp": "inp", "inn": "inn", "out": "out", "ibias": "ibias", "pd": "0", "vdd": "vdd", "vss": "0"}
+    missing = [port for port in ports if port.lower() not in nets]
+    if missing:
+        fail(f"unexpected cml2cmos ports {' '.join(missing)}")
+    top = [nets[port.lower()] for port in ports] + ["loop_drive", "loop_load"]
+
+    # Middlebrook's double injection is used because the inverter output and the resistor are both
+    # a few kilohms, so a lone voltage or current injection would be off by their ratio.
+    return f"""cml2cmos feedback loop, {lane} load
+.include {pathlib.Path(header).resolve()}
+.include {netlist.resolve()}
+{STAND_IN}
+{chr(10).join(modified)}
+vdd vdd 0 {{vdd}}
+vdrv vdrv 0 {{vdrv}}
+vcm cm 0 {{vdd-0.5}}
+rp cm inp {SOURCE_OHMS}
+rn cm inn {SOURCE_OHMS}
+ib 0 ibias 20u
+xdut {' '.join(top)} cml2cmos_loop
+{load_instance(lines, lane)}
+cwire out 0 {WIRE_FARADS}
+vinj loop_load loop_drive dc 0 ac 0
+iinj 0 loop_load dc 0 ac 0
+.control
+op
+alter vinj acmag=1
+ac dec 50 1e5 1e12
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 50 1e5 1e12
+let ratio_voltage = -ac1.v(loop_drive)/ac1.v(loop_load)
+let ratio_current = ac2.i(vinj)/(1 - ac2.i(vinj))
+let gain = (ratio_voltage*ratio_current - 1)/(ratio_voltage + ratio_current + 2)
+let gain_db = db(gain)
+let phase = 180/pi*cph(gain)
+meas ac unity when gain_db=0 fall=1
+meas ac phase_unity find phase at=unity
+let pm_deg = 180 + phase_unity
+let gain_dc = gain_db[0]
+print gain_dc
+print unity
+print pm_deg
+.endc
+.end
+"""
+
+
+def measure(folder, lane, text):
+    path = folder / f"loop_{lane}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", "-o", f"loop_{lane}.log", path.name], cwd=folder,
+                            capture_output=True, text=True)
+    log = (folder / f"loop_{lane}.log").read_text(errors="replace") if (folder / f"loop_{lane}.log").exists() else ""
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+        fail(f"ngspice failed on {path}, see loop_{lane}.log")
+    if re.search(r"meas.*failed", log):
+        fail(f"loop gain of cml2cmos with the {lane} load never crosses unity, see loop_{lane}.log")
+    match = re.search(r"^pm_deg\s*=\s*(\S+)", log, re.MULTILINE)
+    if not match:
+        fail(f"no phase margin in loop_{lane}.log")
+    return float(match.group(1))
+
+
+def main():
+    netlist = pathlib.Path(setting("SIGNOFF_NETLIST"))
+    header = setting("SIGNOFF_HEADER")
+    folder = pathlib.Path(setting("SIGNOFF_DIR"))
+    if not netlist.is_file():
+        fail(f"no netlist at {netlist}")
+    if not pathlib.Path(header).is_file():
+        fail(f"no header at {header}")
+    cell = subckt(statements(netlist.read_text()), "cml2cmos")
+    if cell is None:
+        fail(f"no .subckt cml2cmos in {netlist}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+    for lane in LANES:
+        value = measure(folder, lane, deck(header, netlist, cell, lane))
+        print(f"loop.pm_deg = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+import pytest
+
+from bedpam import edges, optics
+from waves import prbs_run, write_raw
+
+SKEW_PATTERN = [0, 3, 0, 3, 1, 2, 1, 2] * 4
+
+
+def skew_of(tmp_path, **changes):
+    raw, stim = prbs_run(tmp_path, SKEW_PATTERN, power=False, **changes)
+    time, traces = optics.read_raw(raw, list(optics.SEGMENTS) + ["vdrv_dc"])
+    return edges.skew(time, traces, optics.read_description(stim))
+
+
+def test_no_skew(tmp_path):
+    assert skew_of(tmp_path) == pytest.approx(0, abs=0.5)
+
+
+@pytest.mark.parametrize("late", ["seg_a_msb", "seg_a_lsb", "seg_b_msb", "seg_b_lsb"])
+def test_like_edge_skew_each_lane(tmp_path, late):
+    delays = {name: 150e-12 for name in optics.SEGMENTS}
+    delays[late] = 175e-12
+    assert skew_of(tmp_path, delays=delays) == pytest.approx(25, abs=0.5)
+
+
+def test_rise_fall_delay_difference_shows(tmp_path):
+    # rising edges 40 ps late at half swing in every lane: like edges cancel, opposite ones do not
+    rises = {name: 88e-12 for name in optics.SEGMENTS}
+    falls = {name: 40e-12 for name in optics.SEGMENTS}
+    value = skew_of(tmp_path, rises=rises, falls=falls)
+    assert value == pytest.approx(40, abs=1.5)
+
+
+def test_missing_edge_fails(tmp_path):
+    raw, stim = prbs_run(tmp_path, SKEW_PATTERN, power=False, swings={"seg_a_lsb": 0.3})
+    time, traces = optics.read_raw(raw, list(optics.SEGMENTS) + ["vdrv_dc"])
+    with pytest.raises(optics.WaveformError):
+        edges.skew(time, traces, optics.read_description(stim))
+
+
+def ripple_pair(tmp_path, shift):
+    clock = [0, 3] * 24
+    off, stim = prbs_run(tmp_path, clock, power=False, name="off")
+    on, _ = prbs_run(tmp_path, clock, power=False, name="on")
+    time, traces = optics.read_raw(on, list(optics.SEGMENTS) + ["vdrv_dc"])
+    moved = dict(traces)
+    moved[shift[0]] = __import__("numpy").interp(time - shift[1](time), time, traces[shift[0]])
+    write_raw(on, time, moved)
+    return on, off, stim
+
+
+@pytest.mark.parametrize("segment", ["seg_a_msb", "seg_b_lsb"])
+def test_ripple_displacement_known(tmp_path, segment):
+    import numpy as np
+    on, off, stim = ripple_pair(tmp_path, (segment, lambda t: 6e-12 * np.sin(2 * np.pi * 125e6 * t)))
+    assert edges.main(["ripple", str(on), str(off), "--stim", str(stim)]) == 0
+    time_on, traces_on = optics.read_raw(on, list(optics.SEGMENTS) + ["vdrv_dc"])
+    time_off, traces_off = optics.read_raw(off, list(optics.SEGMENTS) + ["vdrv_dc"])
+    value = edges.displacement(time_on, traces_on, time_off, traces_off, optics.read_description(stim))
+    assert 10 < value <= 12.5
+
+
+def test_ripple_command_fails_on_truncated(tmp_path):
+    on, off, stim = ripple_pair(tmp_path, ("seg_a_msb", lambda t: 0 * t))
+    on.write_bytes(on.read_bytes()[:5000])
+    assert edges.main(["ripple", str(on), str(off), "--stim", str(stim)]) != 0
+
+
+def power_down_run(tmp_path, wake_at, idle_amps):
+    import numpy as np
+    from waves import nrz
+    unit, start, pd_fall = 400e-12, 2e-9, 30e-9
+    symbols = np.array([0, 3] * 85)
+    raw, stim = prbs_run(tmp_path, symbols, power=False, name="pd")
+    time, traces = optics.read_raw(raw, list(optics.SEGMENTS) + ["vdrv", "vdrv_dc"])
+    for name in optics.SEGMENTS:
+        traces[name] = np.where(time < wake_at, 0.0, traces[name])
+    traces["pd"] = 1.8 - nrz(time, [0, 1], pd_fall - start, start, 0, 100e-12, 100e-12, 0, 1.8)
+    supply = np.where(time < pd_fall, -idle_amps, -3e-3)
+    traces["i(vvdd)"] = 0.6 * supply
+    traces["i(vvdrv)"] = 0.4 * supply
+    write_raw(raw, time, traces)
+    return raw, stim
+
+
+@pytest.mark.parametrize("wake_at", [36e-9, 52e-9])
+def test_power_down_known(tmp_path, wake_at):
+    raw, stim = power_down_run(tmp_path, wake_at, 4e-6)
+    time, traces = optics.read_raw(raw, list(optics.SEGMENTS) + ["vdrv", "vdrv_dc", "pd",
+                                                                  "i(vvdd)", "i(vvdrv)"])
+    idle, wake = edges.power_down(time, traces, optics.read_description(stim))
+    assert idle == pytest.approx(4, rel=1e-3)
+    # the first whole symbol centre after the segments start, 150 ps delay plus the ramp
+    assert wake_at * 1e9 - 30 < wake < wake_at * 1e9 - 30 + 0.8
+
+
+def test_power_down_never_waking_fails(tmp_path):
+    raw, stim = power_down_run(tmp_path, 80e-9, 4e-6)
+    assert edges.main(["pd", str(raw), "--stim", str(stim)]) != 0
