@@ -32,19 +32,19 @@ build/xschem/%.spice: xschem/%.sch
 
 stim: $(STIMULI)
 
-build/stim/prbs7_2g5.inc: bedpam/prbs.py
+build/stim/prbs7_2g5.inc: bedpam/prbs.py Makefile
 	$(PYTHON) -m bedpam.prbs $@ --order 7 --rate 2.5e9
 
-build/stim/prbs7_3g2.inc: bedpam/prbs.py
+build/stim/prbs7_3g2.inc: bedpam/prbs.py Makefile
 	$(PYTHON) -m bedpam.prbs $@ --order 7 --rate 3.2e9
 
-build/stim/clock.inc: bedpam/prbs.py
+build/stim/clock.inc: bedpam/prbs.py Makefile
 	$(PYTHON) -m bedpam.prbs $@ --symbols 0,3 --repeat 24
 
-build/stim/wake.inc: bedpam/prbs.py
-	$(PYTHON) -m bedpam.prbs $@ --symbols 0,3 --repeat 85
+build/stim/wake.inc: bedpam/prbs.py Makefile
+	$(PYTHON) -m bedpam.prbs $@ --symbols 0,3 --repeat 170
 
-build/stim/skew.inc: bedpam/prbs.py
+build/stim/skew.inc: bedpam/prbs.py Makefile
 	$(PYTHON) -m bedpam.prbs $@ --symbols 0,3,0,3,1,2,1,2 --repeat 4
 
 tran: netlist stim

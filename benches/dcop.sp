@@ -17,7 +17,7 @@ let worst = 1e9
 foreach rx xrx_msb xrx_lsb
   foreach device xm1 xm2 xm4
     let margin = 1e3*(abs(@m.xdut.{$rx}.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$rx}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
-    echo "$rx.$device margin $&margin mV"
+    echo "$rx $device margin $&margin mV"
     if margin < worst
       let worst = margin
     end
@@ -28,14 +28,14 @@ end
 foreach lane xconv_a_msb xconv_a_lsb xconv_b_msb xconv_b_lsb
   foreach device xm1 xm2 xm5
     let margin = 1e3*(abs(@m.xdut.xcore.{$lane}.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.{$lane}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
-    echo "$lane.$device margin $&margin mV"
+    echo "$lane $device margin $&margin mV"
     if margin < worst
       let worst = margin
     end
   end
   foreach device xm3 xm4
     let margin = 1e3*(abs(@m.xdut.xcore.{$lane}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.{$lane}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    echo "$lane.$device margin $&margin mV"
+    echo "$lane $device margin $&margin mV"
     if margin < worst
       let worst = margin
     end

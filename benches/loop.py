@@ -171,7 +171,7 @@ def main():
 
     for lane in LANES:
         value = measure(folder, lane, deck(header, netlist, cell, lane))
-        print(f"loop.pm_deg = {value:.2f}")
+        print(f"pm_deg = {value:.2f}")
     return 0
 
 

@@ -7,7 +7,7 @@ bedpam pd: idle current in power-down, then the wake-up after pd falls
 
 .save v(seg_a_msb) v(seg_a_lsb) v(seg_b_msb) v(seg_b_lsb) v(vdrv) v(vdrv_dc) v(pd)
 .save i(vvdd) i(vvdrv)
-.tran 2p 70n
+.tran 2p 140n
 
 .control
 run

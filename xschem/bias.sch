@@ -48,7 +48,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l5 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l5 sig_type=std_logic lab=nmos_gate}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l6 sig_type=std_logic lab=pmos_gate}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l8 sig_type=std_logic lab=vss}
@@ -315,10 +315,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -20 100 0 0 {name=l61 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 20 70 0 0 {name=l62 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 20 70 0 0 {name=l62 sig_type=std_logic lab=nmos_gate}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {sinks iref with pd high} -20 145 0 0 0.2 0.2 {}
+T {mirror gate off with pd high} -20 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -800 0 0 {name=M11
 L=0.15
 W=2
@@ -376,3 +376,22 @@ C {devices/lab_pin.sym} 820 70 0 0 {name=l74 sig_type=std_logic lab=pd_b}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {pd inverter} 780 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M20
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l90 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l91 sig_type=std_logic lab=pd_b}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l92 sig_type=std_logic lab=nmos_gate}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l93 sig_type=std_logic lab=vss}
+T {gate switch, iref diode stays on in pd for a fast wake} -20 445 0 0 0.2 0.2 {}

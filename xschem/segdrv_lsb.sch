@@ -10,7 +10,7 @@ C {devices/iopin.sym} 40 -260 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} 40 -230 0 0 {name=p4 lab=vdrv}
 C {devices/iopin.sym} 40 -200 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -130 0 0 {name=MP1
-W=1.98
+W=2.68
 L=0.18
 nf=1
 mult=1
@@ -25,7 +25,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 30 0 0 {name=MN1
-W=0.87
+W=1.22
 L=0.15
 nf=1
 mult=1
@@ -87,8 +87,8 @@ C {devices/lab_pin.sym} 580 30 0 0 {name=l13 lab=stage1}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l14 lab=stage2}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 620 60 0 1 {name=l16 lab=vss}
-T {0.58 x msb} 520 -240 0 0 0.2 0.2 {}
-T {0.58 x msb} 520 90 0 0 0.2 0.2 {}
+T {0.58 x msb, wider fingers track msb delay} 520 -240 0 0 0.2 0.2 {}
+T {0.58 x msb, wider fingers track msb delay} 520 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -130 0 0 {name=MP3
 W=25.89
 L=0.18
@@ -127,8 +127,8 @@ C {devices/lab_pin.sym} 880 30 0 0 {name=l21 lab=stage2}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l22 lab=stage3}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 920 60 0 1 {name=l24 lab=vss}
-T {0.58 x msb} 820 -240 0 0 0.2 0.2 {}
-T {0.58 x msb} 820 90 0 0 0.2 0.2 {}
+T {0.58 x msb, wider fingers track msb delay} 820 -240 0 0 0.2 0.2 {}
+T {0.58 x msb, wider fingers track msb delay} 820 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -130 0 0 {name=MP4
 W=71.55
 L=0.18
@@ -167,5 +167,5 @@ C {devices/lab_pin.sym} 1180 30 0 0 {name=l29 lab=stage3}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l30 lab=out}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1220 60 0 1 {name=l32 lab=vss}
-T {0.58 x msb, l 0.18 as in msb} 1120 -240 0 0 0.2 0.2 {}
-T {0.58 x msb, 162 fF load} 1120 90 0 0 0.2 0.2 {}
+T {0.58 x msb, l 0.18 for split-supply leakage} 1120 -240 0 0 0.2 0.2 {}
+T {0.58 x msb, wider fingers track msb delay} 1120 90 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ C {devices/iopin.sym} 40 -260 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} 40 -230 0 0 {name=p4 lab=vdrv}
 C {devices/iopin.sym} 40 -200 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -130 0 0 {name=MP1
-W=3.4
+W=4.6
 L=0.18
 nf=2
 mult=1
@@ -25,7 +25,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 30 0 0 {name=MN1
-W=1.5
+W=2.1
 L=0.15
 nf=2
 mult=1
@@ -47,8 +47,8 @@ C {devices/lab_pin.sym} 280 30 0 0 {name=l5 lab=in}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l6 lab=stage1}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 60 0 1 {name=l8 lab=vss}
-T {3.4 um trims the rise/fall delay balance} 220 -240 0 0 0.2 0.2 {}
-T {1.5 um in 2 fingers, area set by delay mismatch} 220 90 0 0 0.2 0.2 {}
+T {4.6 um trims the rise/fall delay balance} 220 -240 0 0 0.2 0.2 {}
+T {2.1 um in 2 fingers, area set by delay mismatch} 220 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -130 0 0 {name=MP2
 W=13.6
 L=0.18
