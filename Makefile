@@ -48,11 +48,11 @@ build/stim/skew.inc: bedpam/prbs.py Makefile
 	$(PYTHON) -m bedpam.prbs $@ --symbols 0,3,0,3,1,2,1,2 --repeat 4
 
 tran: netlist stim
+	@mkdir -p build/tran out
 	$(PYTHON) -m bedpam.deck benches/prbs.sp --cells $(NETLISTS) --process $(CORNER) \
 	    --vdd $(VDD) --vdrv $(VDRV) --temp $(TEMP) --res $(RES) --cap $(CAP) \
 	    --dir build/tran/$(RUN) --run > build/tran/$(RUN).log 2>&1 \
 	    || { tail -20 build/tran/$(RUN).log; exit 1; }
-	@mkdir -p out
 	cp build/tran/$(RUN)/prbs.raw $(RAW)
 	cp build/stim/prbs7_2g5.json $(basename $(RAW)).json
 

@@ -101,11 +101,15 @@ def equal_spacing_lengths(total_um=1500.0, vdrv=1.8):
 
 
 def rlm(levels):
-    """Ratio of level mismatch (IEEE Std 802.3, clause 120D.3.1.2)."""
+    """Ratio of level mismatch (IEEE Std 802.3, clause 120D.3.1.2).
+
+    Outer levels that coincide leave no eye to compare against, and read as 0
+    rather than as an error, so that a collapsed eye fails its row.
+    """
     v0, v1, v2, v3 = levels
     mid = 0.5 * (v0 + v3)
-    if v0 == mid:
-        raise WaveformError("outer levels are equal, RLM is undefined")
+    if abs(v3 - v0) < 1e-9:
+        return 0.0
     es1 = (v1 - mid) / (v0 - mid)
     es2 = (v2 - mid) / (v3 - mid)
     return min(3 * es1, 3 * es2, 2 - 3 * es1, 2 - 3 * es2)

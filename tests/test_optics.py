@@ -33,6 +33,10 @@ def test_rlm_formula_known_values():
     assert optics.rlm([0, 0.5, 2, 3]) == pytest.approx(optics.rlm([0, 1, 2.5, 3]))
 
 
+def test_collapsed_eye_reads_zero():
+    assert optics.rlm([0.5, 0.5, 0.5, 0.5]) == 0.0
+
+
 def test_equal_spacing_lengths():
     msb, lsb = optics.equal_spacing_lengths(1500, 1.8)
     assert msb == pytest.approx(988, abs=1)
@@ -190,3 +194,13 @@ def test_bad_lengths_rejected(tmp_path, stream):
     raw, stim = prbs_run(tmp_path, *stream)
     with pytest.raises(SystemExit):
         optics.main([str(raw), "--stim", str(stim), "--lengths", "988"])
+
+
+def test_arms_in_phase_give_errors(tmp_path, stream):
+    raw, stim = prbs_run(tmp_path, *stream)
+    time, traces = optics.read_raw(raw, optics.traces_for())
+    traces["seg_b_msb"], traces["seg_b_lsb"] = traces["seg_a_msb"], traces["seg_a_lsb"]
+    write_raw(raw, time, traces)
+    result = figures(raw, stim)
+    assert result["rlm"] == 0.0
+    assert result["symbol_errors"] > 100
