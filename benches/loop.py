@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase margin of the resistive-feedback inverter loop in cml2cmos, once per lane kind."""
+"""Phase margin of every resistive-feedback inverter loop in cml2cmos, once per lane kind."""
 
 import os
 import pathlib
@@ -8,16 +8,8 @@ import subprocess
 import sys
 
 LANES = ("segdrv_msb", "segdrv_lsb")
-SOURCE_OHMS = 1250
-WIRE_FARADS = 20e-15
-
-# stand-in for the segment driver input stage, to be removed once segdrv_msb and segdrv_lsb exist
-STAND_IN = """.subckt standin_segdrv in vdd vss
-xn stage in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193
-xp stage in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097
-.ends standin_segdrv
-"""
-
+SOURCE_OHMS = 1000
+WIRE_FARADS = 4.5e-15
 
 def fail(message):
     print(f"loop: {message}", file=sys.stderr)
@@ -52,24 +44,28 @@ def subckt(lines, name):
     return None
 
 
-def feedback_resistor(body):
-    """Index of the res_high_po instance and its input and output nets."""
+def feedback_resistors(body):
+    """Index, input net and output net of every res_high_po around an inverter."""
     devices = [line.split() for line in body]
     gates_to_drains = {(words[2], words[1]) for words in devices
                        if len(words) > 5 and words[0][0] in "xX" and "fet_" in words[5]}
+    found = []
     for index, words in enumerate(devices):
         if len(words) > 4 and words[0][0] in "xX" and words[4].endswith("res_high_po"):
             for inner, outer in ((words[1], words[2]), (words[2], words[1])):
                 if (inner, outer) in gates_to_drains:
-                    return index, inner, outer
-    fail("no res_high_po from an inverter output back to its input in cml2cmos")
+                    found.append((index, inner, outer))
+                    break
+    if not found:
+        fail("no res_high_po from an inverter output back to its input in cml2cmos")
+    return found
 
 
 def load_instance(lines, lane):
-    """The lane's segment driver when it is in the netlist, else the stand-in."""
+    """The lane's segment driver, which loads the converter output as in the core."""
     cell = subckt(lines, lane)
     if cell is None:
-        return "xload out vdd 0 standin_segdrv"
+        fail(f"no .subckt {lane} in the netlist to load the converter with")
     nets = {"in": "out", "vdd": "vdd", "vdrv": "vdrv", "vss": "0"}
     ports = [port for port in cell[0].split()[2:] if "=" not in port]
     if "in" not in [port.lower() for port in ports]:
@@ -77,11 +73,11 @@ def load_instance(lines, lane):
     return "xload " + " ".join(nets.get(port.lower(), f"load_{port}") for port in ports) + f" {lane}"
 
 
-def deck(header, netlist, cell, lane):
+def deck(header, netlist, cell, lane, loop):
     lines = statements(netlist.read_text())
     ports = [word for word in cell[0].split()[2:] if "=" not in word]
     body = list(cell[1:-1])
-    index, inner, outer = feedback_resistor(body)
+    index, inner, outer = loop
 
     # the resistor end at the inverter output moves to loop_load, and the output net becomes a port
     if outer in ports:
@@ -99,10 +95,9 @@ def deck(header, netlist, cell, lane):
 
     # Middlebrook's double injection is used because the inverter output and the resistor are both
     # a few kilohms, so a lone voltage or current injection would be off by their ratio.
-    return f"""cml2cmos feedback loop, {lane} load
+    return f"""cml2cmos feedback loop at {outer}, {lane} load
 .include {pathlib.Path(header).resolve()}
 .include {netlist.resolve()}
-{STAND_IN}
 {chr(10).join(modified)}
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdrv}}
@@ -139,19 +134,19 @@ print pm_deg
 """
 
 
-def measure(folder, lane, text):
-    path = folder / f"loop_{lane}.sp"
+def measure(folder, name, lane, text):
+    path = folder / f"loop_{name}.sp"
     path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", "-o", f"loop_{lane}.log", path.name], cwd=folder,
+    result = subprocess.run(["ngspice", "-b", "-o", f"loop_{name}.log", path.name], cwd=folder,
                             capture_output=True, text=True)
-    log = (folder / f"loop_{lane}.log").read_text(errors="replace") if (folder / f"loop_{lane}.log").exists() else ""
+    log = (folder / f"loop_{name}.log").read_text(errors="replace") if (folder / f"loop_{name}.log").exists() else ""
     if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        fail(f"ngspice failed on {path}, see loop_{lane}.log")
+        fail(f"ngspice failed on {path}, see loop_{name}.log")
     if re.search(r"meas.*failed", log):
-        fail(f"loop gain of cml2cmos with the {lane} load never crosses unity, see loop_{lane}.log")
+        fail(f"loop gain of cml2cmos with the {lane} load never crosses unity, see loop_{name}.log")
     match = re.search(r"^pm_deg\s*=\s*(\S+)", log, re.MULTILINE)
     if not match:
-        fail(f"no phase margin in loop_{lane}.log")
+        fail(f"no phase margin in loop_{name}.log")
     return float(match.group(1))
 
 
@@ -169,9 +164,12 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
+    loops = feedback_resistors(list(cell[1:-1]))
     for lane in LANES:
-        value = measure(folder, lane, deck(header, netlist, cell, lane))
-        print(f"pm_deg = {value:.2f}")
+        for loop in loops:
+            name = f"{lane}_{loop[2]}"
+            value = measure(folder, name, lane, deck(header, netlist, cell, lane, loop))
+            print(f"pm_deg = {value:.2f}")
     return 0
 
 

@@ -1,0 +1,155 @@
+bedpam datasheet
+================
+
+bedpam drives a push-pull segmented silicon Mach-Zehnder modulator from two
+binary-weighted CML bit streams. Each arm of the modulator carries an MSB
+segment and an LSB segment, every segment is a lumped capacitor driven rail to
+rail by its own CMOS inverter chain, and the segment lengths set the four
+optical levels. There is no electrical DAC. The IP uses the 1.8 V devices of
+SKY130 and runs at 2.5 GBd (5 Gb/s).
+
+Optical DAC
+-----------
+
+A segment of length L at voltage V shifts the phase of its arm by
+pi V L / VpiL, with VpiL = 1.5 V cm. With both arms driven in push-pull and the
+modulator biased at quadrature, the intensity is
+
+.. math::
+
+   I = \frac{1}{2}\left(1 + \sin\left(\frac{\pi}{V_{\pi}L}
+       \sum_k L_k (V_{k,A} - V_{k,B})\right)\right)
+
+Each bit moves the phase by plus or minus theta_k = pi Vdrv L_k / VpiL, so the
+four levels sit at -theta_M - theta_L, -theta_M + theta_L, theta_M - theta_L
+and theta_M + theta_L. Equal optical spacing under the sine needs
+sin(theta_M + theta_L) = 3 sin(theta_M - theta_L). With the two lengths summing
+to the specification's 1.5 mm at 1.8 V, this gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Length
+     - Load (0.2 fF/um plus a 30 fF bump)
+   * - MSB
+     - 988 um
+     - 227.6 fF
+   * - LSB
+     - 512 um
+     - 132.4 fF
+
+A rail change scales both phases together, so the lengths are kept over the
+supply range. The ideal RLM with these lengths is 0.990 at 1.62 V, 0.999 at
+1.8 V and 0.990 at 1.98 V (bedpam.optics, computed from the formula above).
+Other lengths can be given to the optics (``make optics LENGTHS=980,520``), and
+980 um with 520 um gives 0.957 to 0.976 over the same range.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - msb_p, msb_n
+     - input
+     - MSB data, CML, at least 150 mV p-p differential at the pins, common
+       mode 1.2 V, terminated on chip by 2 x 50 ohm
+   * - lsb_p, lsb_n
+     - input
+     - LSB data, same levels
+   * - seg_a_msb, seg_a_lsb
+     - output
+     - arm A segment electrodes, 0 to vdrv
+   * - seg_b_msb, seg_b_lsb
+     - output
+     - arm B segment electrodes, the complement of arm A
+   * - iref
+     - input
+     - 50 uA reference current sunk by the IP
+   * - pd
+     - input
+     - power-down, active high, on vdd
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V, receivers, converters, bias and driver tapers
+   * - vdrv
+     - supply
+     - 1.62 to 1.98 V, final stage of each segment driver only
+   * - vss
+     - ground
+     -
+
+Blocks
+------
+
+RESULTS_BLOCKS
+
+Results
+-------
+
+RESULTS_TABLE
+
+Testbenches
+-----------
+
+Every whole-circuit bench drives the four data pins from 50 ohm sources with
+straight 35 ps (20-80%) edges at 330 mV p-p differential open circuit, so that
+the pins see at least 150 mV with the termination anywhere in its spread. vdd
+and vdrv come through 0.2 ohm each, and vdrv carries 100 mV p-p of ripple at
+125 MHz. iref comes from a 50 uA source with 1 Mohm and 1 pF across it, fed
+from its own rail, so that the supply power and the power-down current leave
+the reference out. Each segment is loaded with its capacitance returned to a
+2.0 V reverse-bias source.
+
+The data are PRBS7 (x^7 + x^6 + 1, seeded all ones). Bits are taken in pairs,
+Gray-coded to symbols (00, 01, 11, 10 to 0, 1, 2, 3) and decoded to the binary
+MSB and LSB of the symbol index. A run holds 127 symbols after an 8-symbol
+preamble, which repeats the end of the stream.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Pattern
+     - Figures
+   * - prbs
+     - PRBS7 at 2.5 GBd
+     - symbol_errors, rlm, rise_ps, fall_ps, swing_pct, vin_mv, power_mw
+   * - rate32
+     - PRBS7 at 3.2 GBd
+     - rlm
+   * - ripple
+     - 0, 3 clock pattern, with and without ripple
+     - edge_pp_ps
+   * - skew
+     - 0-3-0-3-1-2-1-2, repeated four times, with mismatch
+     - skew_ps
+   * - loop
+     - AC, loop broken at the feedback resistor
+     - pm_deg
+   * - dcop
+     - operating point with both inputs at their common mode
+     - margin_mv
+   * - pd
+     - pd high until 30 ns, then the clock pattern
+     - idle_ua, wake_ns
+
+The optical figures are computed by ``python3 -m bedpam.optics`` from the four
+segment voltages. The eye centre is the middle of the sampling phases whose
+vertical opening is within 5% of the widest, with samples grouped by the symbol
+that was sent. The RLM follows IEEE Std 802.3, clause 120D.3.1.2, on the four
+level means there. A symbol counts as an error when its level falls on the
+wrong side of a threshold midway between adjacent level means. The swing is
+100 (1 - max abs(V_seg - V_target) / vdrv) over the symbol centres and
+segments, with vdrv taken at the pin at that instant. Rise and fall are the
+worst 20-80% times of each segment, with thresholds from the DC rail.
+
+The skew compares the MSB and LSB edges of the same symbol change whenever both
+bits switch, in both arms, for like edges (0 to 3, 3 to 0) and opposite edges
+(1 to 2, 2 to 1), and takes the largest of the mean differences. The ripple
+figure is the peak-to-peak of the edge-by-edge time difference at half the DC
+rail between the runs with and without ripple, per segment and edge direction.
