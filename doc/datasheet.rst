@@ -86,7 +86,43 @@ Ports
 Blocks
 ------
 
-RESULTS_BLOCKS
+Every block is a leaf cell in xschem/ with the reason for each size beside the
+device. core.spice places the four lanes in the order A-MSB, A-LSB, B-MSB,
+B-LSB, and bedpam.spice adds the two receivers and the bias with the wire-load
+estimates between the blocks (0.15 fF/um of route, 0.2 fF/um on the segment
+outputs).
+
+cml_rx
+  Two 50 ohm res_high_po resistors (four 200 ohm strips each) terminate the
+  pins into a centre tap decoupled by a 1.8 pF MIM capacitor. An NMOS pair
+  (24/0.2 um) with 1 kohm res_high_po loads runs on a 0.96 mA tail mirrored
+  50 times from its 20 uA bias. The tail and loads put the output common mode
+  near vdd - 0.5 V, which the converter's pair and mirror need for their
+  saturation margin.
+
+cml2cmos
+  An NMOS pair (16/0.3 um) on a 0.4 mA tail with a low-threshold PMOS mirror
+  load turns the receiver's differential output into a current into node sum.
+  A resistive-feedback inverter (about 4 kohm of res_high_po) holds sum near
+  its trip point, and a restoring inverter, a scaled copy of the feedback
+  inverter, gives the CMOS output. Arm B takes the receiver outputs swapped.
+  In power-down the tail stops, a footer cuts the feedback inverter's crowbar
+  current, a header cuts the output PMOS, and out is held low.
+
+segdrv_msb, segdrv_lsb
+  Four inverters, the first three on vdd and the final one alone on vdrv, so
+  that the ripple on vdrv only moves the last edge. The final stage of the
+  MSB driver is 123/0.18 um PMOS and 31.5/0.15 um NMOS. segdrv_lsb scales
+  every width by 0.58, the ratio of the two segment loads, with fewer and
+  wider fingers to keep the delays of the two bits equal, and carries a dummy
+  gate on its input so that both converters see the same load.
+
+bias
+  An NMOS diode sinks iref, a 20 uA NMOS branch feeds a low-threshold PMOS
+  diode, and six PMOS copies source 20 uA into the bias diodes of the two
+  receivers and four converters. In power-down a switch cuts the NMOS branch,
+  the PMOS gates go to vdd and the outputs are clamped to vss. The iref diode
+  stays on, so the gate lines recover within about 40 ns after pd falls.
 
 Results
 -------

@@ -39,6 +39,16 @@ Idle current at ff_hot
   mirrored 50 times, for 3.4 uA of idle current. Fix: output clamps to vss
   while pd is high, which bring it to 0.28 uA.
 
+Output current high after the mirror shrink
+  A W/L = 6/1.5 um PMOS mirror gave 7% too much current at ff_hot once the
+  NMOS branch ran at its true ratio. Fix: L = 2 um, and the NMOS branch at
+  W = 15.7 um to centre the outputs on 20 uA.
+
+Start-up kick dropped
+  A MIM capacitor driven by a delayed copy of pd, meant to pull the PMOS
+  mirror gates down after pd falls, saved at most 10 ns, depended on the
+  corner and overshot at tt and ff_hot. It was removed.
+
 cml2cmos
 --------
 
@@ -65,3 +75,82 @@ Restoring inverter off its trip point
   A restoring inverter that was not a scaled copy of the feedback inverter
   gave 40 to 80 ps of rise-versus-fall delay difference and an incomplete low
   level at ff_hot. Fix: a 0.7 times copy with a trimmed ratio.
+
+Rise-versus-fall delay over the corners
+  The converter's rise delay exceeds its fall delay by 7 ps at tt, 14 ps at
+  ss_cold and -15 ps at ff_hot in its own bench, and by 14, 22 and -9 ps in
+  the whole circuit, against an 8 ps budget. The skew bench sees this
+  difference whenever the MSB rises while the LSB falls. Cause: with the pair
+  fully switched, the mirror's diode side is turned on by the tail current but
+  turned off only by its own falling current, so the mirror path is 19 to
+  37 ps slower than the direct path, by an amount that moves with vdd. The DC
+  offset at the feedback inverter's output is a smaller part. Three attempts
+  are recorded here. The first pass centred the difference at tt with the
+  restoring inverter's ratio. The second tried lower feedback resistance,
+  current-source feedback stages, bleed currents and longer devices, and the
+  spread between ss_cold and ff_hot stayed at 23 to 32 ps. The third replaced
+  the mirror by a resistive-feedback inverter on each drain, which held the
+  difference within 6 ps at every corner, but its delay sigma rose to 7.5 ps
+  (against 3 ps), because the load current's error against the tail moves the
+  single-ended output. That cell was not adopted. The first-pass cell stays,
+  and the skew row still holds at tt (28.6 ps, mean plus 3 sigma). A
+  common-mode loop on the third topology is the next candidate.
+
+segdrv_msb, segdrv_lsb
+----------------------
+
+Slow final stage
+  The first sizing (final stage 24/60 um) gave 66 ps of final-stage delay and
+  260 ps in all at tt. Cause: with PMOS at L = 0.18 um, fan-out 3 stages are
+  slow in this kit. Fix: larger third and fourth stages.
+
+MSB ahead of LSB at ss_cold
+  The MSB-minus-LSB delay was -13 ps at ss_cold. Cause: the LSB's narrow
+  fingers fall in weaker width bins, and the 30 fF route does not scale with
+  the 0.58 widths. Fix: fewer, wider LSB fingers and a two-finger MSB first
+  stage, which bring it within 3.4 ps.
+
+Rise-versus-fall drift
+  Balancing each stage alone let the rise-versus-fall difference drift by
+  about 20 ps from tt to ss_cold, because the PMOS-to-NMOS current ratio
+  moves from 3.4 to 5.0. Fix: widths fitted at tt, ss_cold and ff_hot
+  together.
+
+Data-dependent delay
+  A small first stage gave 9.3 ps of data-dependent delay at ss_cold and
+  2.7 ps of LSB rise sigma. Fix: first stage 1.4 times larger (2.1/4.6 um).
+
+Final PMOS leakage with split supplies
+  The final PMOS at L = 0.15 um leaked 4.2 uA/um at ff_hot with vdd 0.36 V
+  below vdrv, about 1.6 mA for all four drivers. Fix: every PMOS at
+  L = 0.18 um, which leaks 0.09 uA/um there.
+
+Whole circuit
+-------------
+
+Power-down wake-up
+  After pd fell, the lanes were still stuck 110 ns later at tt (pd bench).
+  Cause: power-down pulled the 10 pF of PMOS mirror gates in the bias cell to
+  vdd, and only 20 uA pulled them back. A first fix, a pass switch on the
+  NMOS mirror gate line, left that line settling in subthreshold, so the wake
+  still took 68 ns at ss_cold with a smaller mirror. Fix: the NMOS mirror gate
+  stays on iref, a switch in its drain cuts the branch instead, and the PMOS
+  mirror shrinks from W/L = 60/3 to 6/2 um (84 um2 of gate in all). The wake
+  is now 36 to 41 ns over the three corners (pd bench).
+
+Idle current at ff_hot
+  With pd high the whole circuit drew 13.2 uA at ff_hot against 10 uA.
+  Cause: each converter's low-threshold output PMOS leaked about 3.1 uA into
+  the NMOS holding out low. Fix: a PMOS header on the output PMOS, off in
+  power-down, which brings the whole circuit to 0.9 uA there.
+
+Skew after the header
+  The header slowed the converter's rising output, and the systematic skew
+  rose to 20 ps at tt, which with the mismatch spread would pass 30 ps. A
+  trim of the output NMOS alone could not hold tt and ff_hot together,
+  because the like edges also carried a 5 ps MSB-late offset. Cause of the
+  offset: the MSB converter drives the larger first stage of segdrv_msb.
+  Fix: a dummy gate on the input of segdrv_lsb, which brings the like-edge
+  offset within 1.6 ps, and the output NMOS at W = 1.75 um, which splits the
+  remaining rise-versus-fall spread evenly (systematic skew 15.0, 14.0 and
+  12.2 ps at tt, ss_cold and ff_hot, skew bench without mismatch).

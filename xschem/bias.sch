@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {reference diode, five units for 50 uA} -20 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M2
 L=4
-W=16
+W=15.7
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -48,15 +48,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l5 sig_type=std_logic lab=nmos_gate}
-C {devices/lab_pin.sym} 420 -230 0 0 {name=l6 sig_type=std_logic lab=pmos_gate}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l5 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 420 -230 0 0 {name=l6 sig_type=std_logic lab=sink}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {two units, 20 uA into the pmos diode} 380 -155 0 0 0.2 0.2 {}
+T {0.39 of m1, centres the six outputs on 20 uA} 380 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -500 0 0 {name=M3
-L=3
-W=60
-nf=12
+L=2
+W=6
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -71,11 +71,11 @@ C {devices/lab_pin.sym} 380 -500 0 0 {name=l9 sig_type=std_logic lab=pmos_gate}
 C {devices/lab_pin.sym} 420 -470 0 0 {name=l10 sig_type=std_logic lab=pmos_gate}
 C {devices/lab_pin.sym} 420 -530 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -500 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {lvt diode leaves headroom for M2} 380 -455 0 0 0.2 0.2 {}
+T {lvt diode leaves headroom for m2 and its switch} 380 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -500 0 0 {name=M4
-L=3
-W=60
-nf=12
+L=2
+W=6
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -90,11 +90,11 @@ C {devices/lab_pin.sym} 780 -500 0 0 {name=l13 sig_type=std_logic lab=pmos_gate}
 C {devices/lab_pin.sym} 820 -470 0 0 {name=l14 sig_type=std_logic lab=ib_rx0}
 C {devices/lab_pin.sym} 820 -530 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 -500 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {1:1 copy, long l for compliance} 780 -455 0 0 0.2 0.2 {}
+T {1:1 copy, 12 um2 for a fast wake} 780 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -500 0 0 {name=M5
-L=3
-W=60
-nf=12
+L=2
+W=6
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -109,11 +109,11 @@ C {devices/lab_pin.sym} 1180 -500 0 0 {name=l17 sig_type=std_logic lab=pmos_gate
 C {devices/lab_pin.sym} 1220 -470 0 0 {name=l18 sig_type=std_logic lab=ib_rx1}
 C {devices/lab_pin.sym} 1220 -530 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 -500 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {1:1 copy, long l for compliance} 1180 -455 0 0 0.2 0.2 {}
+T {1:1 copy, 12 um2 for a fast wake} 1180 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -500 0 0 {name=M6
-L=3
-W=60
-nf=12
+L=2
+W=6
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -128,11 +128,11 @@ C {devices/lab_pin.sym} 1580 -500 0 0 {name=l21 sig_type=std_logic lab=pmos_gate
 C {devices/lab_pin.sym} 1620 -470 0 0 {name=l22 sig_type=std_logic lab=ib_cv0}
 C {devices/lab_pin.sym} 1620 -530 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1620 -500 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {1:1 copy, long l for compliance} 1580 -455 0 0 0.2 0.2 {}
+T {1:1 copy, 12 um2 for a fast wake} 1580 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -500 0 0 {name=M7
-L=3
-W=60
-nf=12
+L=2
+W=6
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -147,11 +147,11 @@ C {devices/lab_pin.sym} 1980 -500 0 0 {name=l25 sig_type=std_logic lab=pmos_gate
 C {devices/lab_pin.sym} 2020 -470 0 0 {name=l26 sig_type=std_logic lab=ib_cv1}
 C {devices/lab_pin.sym} 2020 -530 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 -500 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {1:1 copy, long l for compliance} 1980 -455 0 0 0.2 0.2 {}
+T {1:1 copy, 12 um2 for a fast wake} 1980 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -500 0 0 {name=M8
-L=3
-W=60
-nf=12
+L=2
+W=6
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -166,11 +166,11 @@ C {devices/lab_pin.sym} 2380 -500 0 0 {name=l29 sig_type=std_logic lab=pmos_gate
 C {devices/lab_pin.sym} 2420 -470 0 0 {name=l30 sig_type=std_logic lab=ib_cv2}
 C {devices/lab_pin.sym} 2420 -530 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2420 -500 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {1:1 copy, long l for compliance} 2380 -455 0 0 0.2 0.2 {}
+T {1:1 copy, 12 um2 for a fast wake} 2380 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -500 0 0 {name=M9
-L=3
-W=60
-nf=12
+L=2
+W=6
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 2780 -500 0 0 {name=l33 sig_type=std_logic lab=pmos_gate
 C {devices/lab_pin.sym} 2820 -470 0 0 {name=l34 sig_type=std_logic lab=ib_cv3}
 C {devices/lab_pin.sym} 2820 -530 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2820 -500 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {1:1 copy, long l for compliance} 2780 -455 0 0 0.2 0.2 {}
+T {1:1 copy, 12 um2 for a fast wake} 2780 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=M14
 L=0.5
 W=1
@@ -300,25 +300,6 @@ C {devices/lab_pin.sym} 2820 -230 0 0 {name=l58 sig_type=std_logic lab=ib_cv3}
 C {devices/lab_pin.sym} 2820 -170 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 -200 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {output clamp, lvt pmos leaks when hot} 2780 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M10
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l61 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 20 70 0 0 {name=l62 sig_type=std_logic lab=nmos_gate}
-C {devices/lab_pin.sym} 20 130 0 0 {name=l63 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 100 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {mirror gate off with pd high} -20 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -800 0 0 {name=M11
 L=0.15
 W=2
@@ -390,8 +371,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 370 0 0 {name=l90 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l90 sig_type=std_logic lab=pmos_gate}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l91 sig_type=std_logic lab=pd_b}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l92 sig_type=std_logic lab=nmos_gate}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l92 sig_type=std_logic lab=sink}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {gate switch, iref diode stays on in pd for a fast wake} -20 445 0 0 0.2 0.2 {}
+T {drain switch, m2 gate stays biased in pd} -20 445 0 0 0.2 0.2 {}

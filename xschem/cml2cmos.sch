@@ -229,11 +229,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l45 sig_type=std_logic lab=fbout}
 C {devices/lab_pin.sym} 1720 330 0 0 {name=l46 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1720 270 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1720 270 0 0 {name=l47 sig_type=std_logic lab=out_head}
 C {devices/lab_pin.sym} 1720 300 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {0.7x copy of m8, ratio trimmed for equal rise and fall} 1760 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 600 0 0 {name=M13
-W=1.8
+W=1.75
 L=0.15
 nf=1
 mult=1
@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 1680 600 0 0 {name=l49 sig_type=std_logic lab=fbout}
 C {devices/lab_pin.sym} 1720 570 0 0 {name=l50 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1720 630 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 600 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {drives the 28 fF lane load} 1760 640 0 0 0.2 0.2 {}
+T {ratio with m12 splits the rise-fall spread over corners} 1760 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 300 0 0 {name=M14
 W=1
 L=0.15
@@ -306,3 +306,22 @@ C {devices/ipin.sym} -600 220 0 0 {name=p4 lab=ibias}
 C {devices/ipin.sym} -600 260 0 0 {name=p5 lab=pd}
 C {devices/iopin.sym} -600 300 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -600 340 0 0 {name=p7 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 100 0 0 {name=M16
+L=0.15
+W=16
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 100 0 0 {name=l90 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1720 130 0 0 {name=l91 sig_type=std_logic lab=out_head}
+C {devices/lab_pin.sym} 1720 70 0 0 {name=l92 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1720 100 0 0 {name=l93 sig_type=std_logic lab=vdd}
+T {header off in power-down, m12 leaks 3 uA at ff_hot} 1760 140 0 0 0.2 0.2 {}

@@ -169,3 +169,41 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1220 60 0 1 {name=l32 lab=vss}
 T {0.58 x msb, l 0.18 for split-supply leakage} 1120 -240 0 0 0.2 0.2 {}
 T {0.58 x msb, wider fingers track msb delay} 1120 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MPD
+W=0.96
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l900 lab=in}
+C {devices/lab_pin.sym} 320 370 0 0 {name=l901 lab=vdd}
+C {devices/lab_pin.sym} 320 430 0 0 {name=l902 lab=vdd}
+C {devices/lab_pin.sym} 320 400 0 0 {name=l903 lab=vdd}
+T {dummy gate, matches the converter's msb and lsb delays} 340 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MND
+W=0.44
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l910 lab=in}
+C {devices/lab_pin.sym} 320 570 0 0 {name=l911 lab=vss}
+C {devices/lab_pin.sym} 320 630 0 0 {name=l912 lab=vss}
+C {devices/lab_pin.sym} 320 600 0 0 {name=l913 lab=vss}
+T {dummy gate, matches the converter's msb and lsb delays} 340 640 0 0 0.2 0.2 {}
