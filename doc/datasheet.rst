@@ -101,11 +101,14 @@ cml_rx
   saturation margin.
 
 cml2cmos
-  An NMOS pair (16/0.3 um) on a 0.4 mA tail with a low-threshold PMOS mirror
-  load turns the receiver's differential output into a current into node sum.
-  A resistive-feedback inverter (about 4 kohm of res_high_po) holds sum near
-  its trip point, and a restoring inverter, a scaled copy of the feedback
-  inverter, gives the CMOS output. Arm B takes the receiver outputs swapped.
+  An NMOS pair (6.4/0.3 um) on a 0.16 mA tail with a low-threshold PMOS
+  mirror load turns the receiver's differential output into a current into
+  node sum. A resistive-feedback inverter (about 4 kohm of res_high_po) holds
+  sum near its trip point, and a restoring inverter gives the CMOS output.
+  The restoring inverter pairs a low-threshold PMOS with a standard-threshold
+  NMOS, whose different temperature and process drift cancels the drift of
+  the mirror path, so the rise and fall delays stay within about 2 ps of
+  each other at every corner. A larger tail widens that spread. Arm B takes the receiver outputs swapped.
   In power-down the tail stops, a footer cuts the feedback inverter's crowbar
   current, a header cuts the output PMOS, and out is held low.
 

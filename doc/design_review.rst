@@ -80,4 +80,6 @@ not built yet.
        directions. Each lane's rise-versus-fall delay difference is budgeted
        at 8 ps inside the 30 ps.
      - skew bench, row skew; tests/test_edges.py
-       (test_rise_fall_delay_difference_shows)
+       (test_rise_fall_delay_difference_shows). The case held: the
+       converter's rise-versus-fall difference reaches about 12 ps and the
+       row is missed, see signoff/pending

@@ -77,24 +77,31 @@ Restoring inverter off its trip point
   level at ff_hot. Fix: a 0.7 times copy with a trimmed ratio.
 
 Rise-versus-fall delay over the corners
-  The converter's rise delay exceeds its fall delay by 7 ps at tt, 14 ps at
-  ss_cold and -15 ps at ff_hot in its own bench, and by 14, 22 and -9 ps in
-  the whole circuit, against an 8 ps budget. The skew bench sees this
-  difference whenever the MSB rises while the LSB falls. Cause: with the pair
-  fully switched, the mirror's diode side is turned on by the tail current but
-  turned off only by its own falling current, so the mirror path is 19 to
-  37 ps slower than the direct path, by an amount that moves with vdd. The DC
-  offset at the feedback inverter's output is a smaller part. Three attempts
-  are recorded here. The first pass centred the difference at tt with the
-  restoring inverter's ratio. The second tried lower feedback resistance,
-  current-source feedback stages, bleed currents and longer devices, and the
-  spread between ss_cold and ff_hot stayed at 23 to 32 ps. The third replaced
-  the mirror by a resistive-feedback inverter on each drain, which held the
-  difference within 6 ps at every corner, but its delay sigma rose to 7.5 ps
-  (against 3 ps), because the load current's error against the tail moves the
-  single-ended output. That cell was not adopted. The first-pass cell stays,
-  and the skew row still holds at tt (28.6 ps, mean plus 3 sigma). A
-  common-mode loop on the third topology is the next candidate.
+  The converter's rise delay exceeded its fall delay by 14, 22 and -9 ps at
+  tt, ss_cold and ff_hot in the whole circuit, against an 8 ps budget, and
+  the skew bench sees this difference whenever the MSB rises while the LSB
+  falls. Cause: with the pair fully switched, the mirror's diode side is
+  turned on by the tail current but turned off only by its own falling
+  current, so the mirror path is 19 to 37 ps slower than the direct path, by
+  an amount that moves with vdd. Four attempts are recorded. The first pass
+  centred the difference at tt with the restoring inverter's ratio. The
+  second tried lower feedback resistance, current-source feedback stages,
+  bleed currents and longer devices, and the spread between ss_cold and
+  ff_hot stayed at 23 to 32 ps. The third replaced the mirror by a
+  resistive-feedback inverter on each drain, which held the difference within
+  6 ps, but its delay sigma rose to 7.5 ps because the load current's error
+  against the tail moves the single-ended output. It was not adopted. The
+  fourth found that more tail current widens the corner spread (8 ps at
+  0.16 mA, 24 ps at 0.32 mA). Fix: the tail at 0.16 mA with the pair and
+  mirror scaled down, and a standard-threshold NMOS in the restoring
+  inverter, which slows more when cold than the low-threshold PMOS and so
+  cancels the corner drift. The systematic skew is now 4.9, 3.7 and 1.6 ps
+  at tt, ss_cold and ff_hot (skew bench without mismatch).
+
+Latching output dropped
+  Two half-pairs, each with its mirror on one side, and a cross-coupled
+  output latch gave 16, 24 and 9 ps of rise-versus-fall difference, because
+  the latch added its own corner-dependent asymmetry. It was dropped.
 
 segdrv_msb, segdrv_lsb
 ----------------------
@@ -153,4 +160,6 @@ Skew after the header
   Fix: a dummy gate on the input of segdrv_lsb, which brings the like-edge
   offset within 1.6 ps, and the output NMOS at W = 1.75 um, which splits the
   remaining rise-versus-fall spread evenly (systematic skew 15.0, 14.0 and
-  12.2 ps at tt, ss_cold and ff_hot, skew bench without mismatch).
+  12.2 ps at tt, ss_cold and ff_hot, skew bench without mismatch). With
+  mismatch the row still read 35.9 ps at tt, so the converter was redesigned
+  again (the fourth attempt above), which replaced this trim.

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M1
-W=16
+W=6.4
 L=0.3
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -22,11 +22,11 @@ C {devices/lab_pin.sym} 280 600 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l2 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {wide pair keeps the tail in saturation at ss_cold} 360 640 0 0 0.2 0.2 {}
+T {small drive into the feedback inverter keeps rise and fall even over corners} 360 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=M2
-W=16
+W=6.4
 L=0.3
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -43,9 +43,9 @@ C {devices/lab_pin.sym} 720 630 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 720 600 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {matched to m1} 760 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 300 0 0 {name=M3
-W=8
+W=3.2
 L=0.35
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -60,11 +60,11 @@ C {devices/lab_pin.sym} 260 300 0 0 {name=l9 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l10 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 300 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {lvt so the pair stays saturated at ss_cold} 340 340 0 0 0.2 0.2 {}
+T {lvt so the pair stays saturated at ss_cold, scaled with the tail} 340 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 300 0 0 {name=M4
-W=8
+W=3.2
 L=0.35
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -81,9 +81,9 @@ C {devices/lab_pin.sym} 740 270 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 740 300 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {matched to m3, diode node near the trip point at tt} 780 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 850 0 0 {name=M5
-W=80
+W=32
 L=0.5
-nf=20
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 480 850 0 0 {name=l17 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 520 820 0 0 {name=l18 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 520 880 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 850 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {tail 0.4 mA at 20x the 20 uA bias} 560 890 0 0 0.2 0.2 {}
+T {tail 0.16 mA at 8x the 20 uA bias} 560 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 850 0 0 {name=M6
 W=4
 L=0.5
@@ -214,9 +214,9 @@ C {devices/lab_pin.sym} 1420 270 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {holds fbout high in power-down so out is low} 1460 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 300 0 0 {name=M12
-W=8.4
+W=16
 L=0.35
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -231,9 +231,9 @@ C {devices/lab_pin.sym} 1680 300 0 0 {name=l45 sig_type=std_logic lab=fbout}
 C {devices/lab_pin.sym} 1720 330 0 0 {name=l46 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1720 270 0 0 {name=l47 sig_type=std_logic lab=out_head}
 C {devices/lab_pin.sym} 1720 300 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {0.7x copy of m8, ratio trimmed for equal rise and fall} 1760 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 600 0 0 {name=M13
-W=1.75
+T {ratio with m13 trimmed for equal rise and fall} 1760 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 600 0 0 {name=M13
+W=4.4
 L=0.15
 nf=1
 mult=1
@@ -243,14 +243,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1680 600 0 0 {name=l49 sig_type=std_logic lab=fbout}
 C {devices/lab_pin.sym} 1720 570 0 0 {name=l50 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1720 630 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 600 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {ratio with m12 splits the rise-fall spread over corners} 1760 640 0 0 0.2 0.2 {}
+T {standard vt, slower when cold, cancels the rise-fall drift} 1760 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 300 0 0 {name=M14
 W=1
 L=0.15
