@@ -130,7 +130,103 @@ bias
 Results
 -------
 
-RESULTS_TABLE
+The figures below are from one ``signoff run signoff/bedpam.toml`` on the
+schematic netlists, with the kit's junction-area formulas and the wire-load
+estimates of spice/. The rows that the specification asks for on the
+extracted layout are still schematic, because the core is not drawn yet. The
+skew row is evaluated over 30 mismatch samples at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - symbol errors, PRBS7 at 2.5 GBd
+     - 0
+     - 0
+     - 0
+     - 0
+   * - RLM at 2.5 GBd
+     - at least 0.92
+     - 0.985
+     - 0.974
+     - 0.982
+   * - worst 20-80% rise (ps)
+     - at most 120
+     - 37.2
+     - 55.3
+     - 31.1
+   * - worst 20-80% fall (ps)
+     - at most 120
+     - 35.1
+     - 41.5
+     - 34.4
+   * - MSB-to-LSB skew (ps)
+     - at most 30
+     - 20.2 (mean + 3 sigma)
+     -
+     -
+   * - edge displacement under ripple (ps p-p)
+     - at most 25
+     - 5.6
+     - 12.1
+     - 3.5
+   * - total power (mW)
+     - at most 18 at tt
+     - 11.8
+     -
+     -
+   * - segment swing (%)
+     - at least 95
+     - 99.96
+     - 99.91
+     - 99.97
+   * - feedback-inverter phase margin (deg)
+     - at least 45
+     - 67.9
+     - 66.2
+     - 69.6
+   * - pin amplitude (mV)
+     - at least 150
+     - 164.9
+     - 173.5
+     - 155.1
+   * - saturation margin (mV)
+     - at least 50
+     - 136.4
+     - 108.7
+     - 138.4
+   * - current with pd high (uA)
+     - at most 10
+     - 0.002
+     - 0.0004
+     - 0.89
+   * - wake-up after pd falls (ns)
+     - at most 100
+     - 35.3
+     - 40.2
+     - 35.3
+   * - RLM at 3.2 GBd (stretch)
+     - at least 0.90
+     - 0.993
+     -
+     -
+
+The lengths are fixed at 988 um and 512 um. The RLM margin above the
+specification's 0.92 is therefore 0.054 at 1.62 V (ss_cold), 0.065 at 1.8 V
+(tt) and 0.062 at 1.98 V (ff_hot), from the same run. The prbs bench was also
+run once at 15 crossings of process, supply, temperature and resistor spread
+(schematic, ``python3 -m bedpam.deck``). It gave no symbol errors, an RLM of
+at least 0.974, at least 99.8% swing and at least 150.7 mV at the pins. The
+crossings that are still open are listed in signoff/pending.
+
+.. figure:: plots/eye_tt.png
+
+   Optical eye of the PRBS7 run at tt (schematic), made by ``make tran`` and
+   ``python3 -m bedpam.eye``.
 
 Testbenches
 -----------

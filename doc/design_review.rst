@@ -32,7 +32,9 @@ not built yet.
      - high
      - The receiver's output common mode is set near vdd - 0.5 V, and the
        converter's pair and mirror are sized for 50 mV of saturation margin.
-     - dcop bench, row saturation_margin, every corner
+     - dcop bench, row saturation_margin, every corner. The case held at one
+       crossing (fs, resistors low, 1.62 V, 100 C: 36 mV), which was mended
+       by a wider mirror
    * - R3
      - One driver cell for both loads makes the LSB 13 to 14 ps early at
        ss_cold, so mean plus 3 sigma reaches 31.5 ps. The lane order

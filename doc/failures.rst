@@ -98,6 +98,14 @@ Rise-versus-fall delay over the corners
   cancels the corner drift. The systematic skew is now 4.9, 3.7 and 1.6 ps
   at tt, ss_cold and ff_hot (skew bench without mismatch).
 
+Mirror output near triode at a crossing
+  The dcop bench, run once at the crossings, gave 36 mV of saturation margin
+  on the mirror's output device at fs, resistors low, 1.62 V and 100 C,
+  against 50 mV. Cause: the fast PMOS raises the feedback inverter's trip
+  point, so node sum sits close to vdd. Fix: the mirror at W = 4.0 um in
+  place of 3.2 um, which lowers its saturation voltage. The worst crossing is
+  now 84 mV, and the systematic skew stays within 6 ps at the three corners.
+
 Latching output dropped
   Two half-pairs, each with its mirror on one side, and a cross-coupled
   output latch gave 16, 24 and 9 ps of rise-versus-fall difference, because
@@ -163,3 +171,11 @@ Skew after the header
   12.2 ps at tt, ss_cold and ff_hot, skew bench without mismatch). With
   mismatch the row still read 35.9 ps at tt, so the converter was redesigned
   again (the fourth attempt above), which replaced this trim.
+
+Skew with split supplies
+  With vdd and vdrv at opposite ends of their range, the skew bench without
+  mismatch reads 16 to 46 ps, against 30 ps. Cause: the final inverter's
+  input swings to vdd while its trip point follows vdrv, so its rising and
+  falling delays part by 18 to 39 ps, and the 1-2 and 2-1 symbol changes
+  compare a rising MSB edge with a falling LSB edge. Not fixed yet, and
+  listed in signoff/pending.

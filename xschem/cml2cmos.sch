@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 720 630 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 720 600 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {matched to m1} 760 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 300 0 0 {name=M3
-W=3.2
+W=4.0
 L=0.35
 nf=1
 mult=1
@@ -60,9 +60,9 @@ C {devices/lab_pin.sym} 260 300 0 0 {name=l9 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l10 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 300 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {lvt so the pair stays saturated at ss_cold, scaled with the tail} 340 340 0 0 0.2 0.2 {}
+T {lvt so the pair stays saturated at ss_cold, wide for the fs low-supply hot crossing} 340 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 300 0 0 {name=M4
-W=3.2
+W=4.0
 L=0.35
 nf=1
 mult=1
