@@ -134,7 +134,9 @@ The figures below are from one ``signoff run signoff/bedpam.toml`` on the
 schematic netlists, with the kit's junction-area formulas and the wire-load
 estimates of spice/. The rows that the specification asks for on the
 extracted layout are still schematic, because the core is not drawn yet. The
-skew row is evaluated over 30 mismatch samples at tt only.
+skew row is evaluated over 30 mismatch samples at tt only. The corner
+fs_low_hot (fs, 1.62 V, 100 C, resistors and capacitors low) is a crossing
+that once missed the saturation margin and is now kept as a corner.
 
 .. list-table::
    :header-rows: 1
@@ -144,29 +146,35 @@ skew row is evaluated over 30 mismatch samples at tt only.
      - tt
      - ss_cold
      - ff_hot
+     - fs_low_hot
    * - symbol errors, PRBS7 at 2.5 GBd
+     - 0
      - 0
      - 0
      - 0
      - 0
    * - RLM at 2.5 GBd
      - at least 0.92
-     - 0.985
+     - 0.986
      - 0.974
      - 0.982
+     - 0.974
    * - worst 20-80% rise (ps)
      - at most 120
      - 37.2
      - 55.3
      - 31.1
+     - 41.8
    * - worst 20-80% fall (ps)
      - at most 120
      - 35.1
      - 41.5
      - 34.4
+     - 44.0
    * - MSB-to-LSB skew (ps)
      - at most 30
-     - 20.2 (mean + 3 sigma)
+     - 19.1 (mean + 3 sigma)
+     -
      -
      -
    * - edge displacement under ripple (ps p-p)
@@ -174,54 +182,66 @@ skew row is evaluated over 30 mismatch samples at tt only.
      - 5.6
      - 12.1
      - 3.5
+     - 6.5
    * - total power (mW)
      - at most 18 at tt
      - 11.8
      -
      -
+     -
    * - segment swing (%)
      - at least 95
      - 99.96
-     - 99.91
+     - 99.92
      - 99.97
+     - 99.95
    * - feedback-inverter phase margin (deg)
      - at least 45
-     - 67.9
-     - 66.2
-     - 69.6
+     - 68.6
+     - 66.8
+     - 69.9
+     - 76.1
    * - pin amplitude (mV)
      - at least 150
      - 164.9
      - 173.5
      - 155.1
+     - 155.0
    * - saturation margin (mV)
      - at least 50
      - 136.4
-     - 108.7
+     - 109.1
      - 138.4
+     - 84.7
    * - current with pd high (uA)
      - at most 10
      - 0.002
      - 0.0004
      - 0.89
+     - 0.47
    * - wake-up after pd falls (ns)
      - at most 100
-     - 35.3
-     - 40.2
-     - 35.3
+     - 34.9
+     - 38.6
+     - 35.7
+     - 35.0
    * - RLM at 3.2 GBd (stretch)
      - at least 0.90
      - 0.993
      -
      -
+     -
 
 The lengths are fixed at 988 um and 512 um. The RLM margin above the
-specification's 0.92 is therefore 0.054 at 1.62 V (ss_cold), 0.065 at 1.8 V
-(tt) and 0.062 at 1.98 V (ff_hot), from the same run. The prbs bench was also
-run once at 15 crossings of process, supply, temperature and resistor spread
-(schematic, ``python3 -m bedpam.deck``). It gave no symbol errors, an RLM of
-at least 0.974, at least 99.8% swing and at least 150.7 mV at the pins. The
-crossings that are still open are listed in signoff/pending.
+specification's 0.92 is therefore 0.054 at 1.62 V (ss_cold), 0.066 at 1.8 V
+(tt) and 0.062 at 1.98 V (ff_hot), from the same run. The prbs, dcop and skew
+benches were also run once at 15 crossings of process, supply, temperature
+and resistor spread (schematic, ``python3 -m bedpam.deck``). The prbs bench
+gave no symbol errors, an RLM of at least 0.974, at least 99.8% swing and at
+least 150.7 mV at the pins, and the dcop bench at least 84 mV of margin. The
+skew without mismatch stays within 16.2 ps except where vdd and vdrv sit at
+opposite ends of their range, where it reaches 46 ps. That case is open and
+listed in signoff/pending.
 
 .. figure:: plots/eye_tt.png
 

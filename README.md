@@ -13,27 +13,27 @@ bedpam is a 5 Gb/s PAM-4 transmitter front end on SKY130 for an optical link. Tw
 
 ## Results
 
-The figures below come from one `signoff run signoff/bedpam.toml` on the schematic netlists: xschem with the kit's junction-area formulas, plus the wire-load estimates of spice/. Each is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 100 C, resistors and capacitors low). The specification asks for some rows on the extracted layout. Those rows are still schematic here, because the core is not drawn yet. No figure comes from the model, which is not built yet.
+The figures below come from one `signoff run signoff/bedpam.toml` on the schematic netlists: xschem with the kit's junction-area formulas, plus the wire-load estimates of spice/. Each is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 100 C, resistors and capacitors low) and fs_low_hot (fs, 1.62 V, 100 C, resistors and capacitors low, a crossing kept as a corner). The specification asks for some rows on the extracted layout. Those rows are still schematic here, because the core is not drawn yet. No figure comes from the model, which is not built yet.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
 | symbol errors, PRBS7 at 2.5 GBd | 0 | 0 | every corner |
 | RLM at 2.5 GBd | at least 0.92 | 0.974 | ss_cold |
 | segment 20-80% rise | at most 120 ps | 55.3 ps | ss_cold |
-| segment 20-80% fall | at most 120 ps | 41.5 ps | ss_cold |
-| MSB-to-LSB skew, mean + 3 sigma, 30 samples at tt | at most 30 ps | 20.2 ps | tt |
+| segment 20-80% fall | at most 120 ps | 44.0 ps | fs_low_hot |
+| MSB-to-LSB skew, mean + 3 sigma, 30 samples at tt | at most 30 ps | 19.1 ps | tt |
 | edge displacement under vdrv ripple | at most 25 ps p-p | 12.1 ps | ss_cold |
 | total power at tt | at most 18 mW | 11.8 mW | tt |
 | segment swing | at least 95% | 99.9% | ss_cold |
-| feedback-inverter phase margin | at least 45 deg | 66.2 deg | ss_cold |
-| pin amplitude (project row) | at least 150 mV | 155 mV | ff_hot |
-| saturation margin (project row) | at least 50 mV | 108.7 mV | ss_cold |
+| feedback-inverter phase margin | at least 45 deg | 66.8 deg | ss_cold |
+| pin amplitude (project row) | at least 150 mV | 155.0 mV | fs_low_hot |
+| saturation margin (project row) | at least 50 mV | 84.7 mV | fs_low_hot |
 | current with pd high (project row) | at most 10 uA | 0.89 uA | ff_hot |
-| wake-up after pd falls (project row) | at most 100 ns | 40.2 ns | ss_cold |
+| wake-up after pd falls (project row) | at most 100 ns | 38.6 ns | ss_cold |
 | RLM at 3.2 GBd (stretch) | at least 0.90 | 0.993 | tt |
 | model agreement, model RLM on PRBS15 | 0.02, 0.92 | not built | |
 
-signoff/pending lists every row that is not met and every part of the specification that is not built yet. The run ends `SIGNOFF OPEN`, because the model is still missing.
+signoff/pending lists every row that is not met and every part of the specification that is not built yet. The run ends `SIGNOFF OPEN`, because the model is still missing. With vdd and vdrv at opposite ends of their range the skew is over its limit, which is also listed there.
 
 ## Setting up
 
