@@ -76,7 +76,7 @@ def power_down(time, traces, description, tolerance=0.05):
         raise WaveformError("pd never falls")
     pd_fall = falls[0]
     period = 8e-9
-    periods = int((pd_fall - 2e-9) // period)
+    periods = int((pd_fall - description["start"]) // period)
     if periods < 1:
         raise WaveformError("pd is high for less than one ripple period")
     window = (time >= pd_fall - 1e-9 - periods * period) & (time <= pd_fall - 1e-9)
@@ -94,8 +94,8 @@ def power_down(time, traces, description, tolerance=0.05):
         if usable.sum() < 20:
             break
         errors = np.zeros(usable.sum())
+        rail = np.interp(instants[usable], time, traces["vdrv"])
         for name in SEGMENTS:
-            rail = np.interp(instants[usable], time, traces["vdrv"])
             value = np.interp(instants[usable], time, traces[name])
             errors = np.maximum(errors, np.abs(value - bits[name][usable] * rail) / rail)
         tail_error = errors[-10:].max()

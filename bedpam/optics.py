@@ -260,10 +260,8 @@ def analyse(time, traces, description, lengths_um=LENGTHS_UM):
     }
 
     # swing against the rail the symbol asks for
-    msb_bits, lsb_bits = (sent >> 1) & 1, sent & 1
     rail = sample(time, traces["vdrv"], instants)
-    wanted = {"seg_a_msb": msb_bits, "seg_a_lsb": lsb_bits,
-              "seg_b_msb": 1 - msb_bits, "seg_b_lsb": 1 - lsb_bits}
+    wanted = lane_bits(sent)
     worst = 0.0
     for name in SEGMENTS:
         error = np.abs(sample(time, segments[name], instants) - wanted[name] * rail) / rail
@@ -302,7 +300,8 @@ def analyse(time, traces, description, lengths_um=LENGTHS_UM):
     if "msb_p" in traces:
         pins = counted(description)[1]
         opening_mv = []
-        for bit, pair in ((msb_bits, ("msb_p", "msb_n")), (lsb_bits, ("lsb_p", "lsb_n"))):
+        for bit, pair in ((wanted["seg_a_msb"], ("msb_p", "msb_n")),
+                          (wanted["seg_a_lsb"], ("lsb_p", "lsb_n"))):
             difference = sample(time, traces[pair[0]] - traces[pair[1]], pins)
             opening_mv.append(1e3 * (difference[bit == 1].min() - difference[bit == 0].max()))
         figures["vin_mv"] = min(opening_mv)

@@ -171,7 +171,7 @@ def test_short_run_fails(tmp_path, stream, capsys):
 
 def test_garbled_raw_fails(tmp_path, stream, capsys):
     _, stim = prbs_run(tmp_path, *stream)
-    garbled = str(pathlib.Path(__file__).parent / "cases" / "garbled.raw")
+    garbled = str(pathlib.Path(__file__).parent / "cases" / "garbled_raw.txt")
     assert optics.main([garbled, "--stim", str(stim)]) != 0
     assert "optics:" in capsys.readouterr().err
 
