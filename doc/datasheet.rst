@@ -125,7 +125,8 @@ bias
   diode, and six PMOS copies source 20 uA into the bias diodes of the two
   receivers and four converters. In power-down a switch cuts the NMOS branch,
   the PMOS gates go to vdd and the outputs are clamped to vss. The iref diode
-  stays on, so the gate lines recover within about 40 ns after pd falls.
+  stays on, so the lanes follow their inputs again within 39 ns after pd
+  falls (pd bench, schematic, worst corner in the results below).
 
 Results
 -------

@@ -33,7 +33,8 @@ not built yet.
      - The receiver's output common mode is set near vdd - 0.5 V, and the
        converter's pair and mirror are sized for 50 mV of saturation margin.
      - dcop bench, row saturation_margin, every corner. The case held at one
-       crossing (fs, resistors low, 1.62 V, 100 C: 36 mV), which was mended
+       crossing (dcop bench on the schematic at fs, resistors low, 1.62 V,
+       100 C: 36 mV), which was mended
        by a wider mirror
    * - R3
      - One driver cell for both loads makes the LSB 13 to 14 ps early at
@@ -82,6 +83,7 @@ not built yet.
        directions. Each lane's rise-versus-fall delay difference is budgeted
        at 8 ps inside the 30 ps.
      - skew bench, row skew; tests/test_edges.py
-       (test_rise_fall_delay_difference_shows). The case held: the
-       converter's rise-versus-fall difference reaches about 12 ps and the
-       row is missed, see signoff/pending
+       (test_rise_fall_delay_difference_shows). The case held for the first
+       converter (row at 35.9 ps in the sign-off run on the schematic) and was
+       mended in the converter, see doc/failures.rst. With vdd and vdrv split
+       it is still open, see signoff/pending

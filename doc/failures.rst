@@ -1,8 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix. The
-runs named are schematic simulations with the kit's models.
+Each entry is a failure met while designing, with its cause and the fix. Every
+figure here is from a schematic simulation with the kit's models: the block's
+own bench driven and loaded as in the lane where the entry sits under a block,
+and the whole-circuit bench it names under Whole circuit. None comes from the
+model or an extracted layout.
 
 cml_rx
 ------
