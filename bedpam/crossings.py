@@ -1,0 +1,157 @@
+"""Table of the crossing runs for doc/crossings.rst, from the values that signoff sim left."""
+
+import argparse
+import csv
+import pathlib
+import sys
+import tomllib
+
+
+class RecordError(Exception):
+    """A crossing run whose results cannot be tabulated."""
+
+
+def rows_of(config):
+    """Name, figure, bound and direction of every row in a configuration."""
+    try:
+        data = tomllib.loads(pathlib.Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"{config}: {error}") from error
+    rows = {}
+    for spec in data.get("spec", []):
+        if "min" in spec:
+            rows[spec["name"]] = (spec["figure"], spec["min"], "min", spec.get("samples", 0))
+        elif "max" in spec:
+            rows[spec["name"]] = (spec["figure"], spec["max"], "max", spec.get("samples", 0))
+        else:
+            raise RecordError(f"{config}: row {spec['name']} has no bound")
+    corners = [corner["name"] for corner in data.get("corner", [])]
+    return rows, corners
+
+
+def read_values(path):
+    """Every value of a run, as {(row, where): [values]}."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no values file, so the run did not finish")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise RecordError(f"{path}: not a values file of signoff sim")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except ValueError as error:
+                raise RecordError(f"{path}: unreadable value {line['value']!r}") from error
+            corner = line["where"].split(",")[0].split()[0]
+            values.setdefault((line["row"], corner), []).append(value)
+    return values
+
+
+def worst(values, direction):
+    return min(values) if direction == "min" else max(values)
+
+
+def misses(value, bound, direction):
+    return value < bound if direction == "min" else value > bound
+
+
+def table(config, folder, run):
+    rows, corners = rows_of(config)
+    folder = pathlib.Path(folder)
+    values = read_values(folder / "all" / "spec" / "values.csv")
+    plain = [name for name, row in rows.items() if not row[3]]
+    sampled = [name for name, row in rows.items() if row[3]]
+    crossings = [corner for corner in corners if any((name, corner) in values for name in plain)
+                 or (folder / f"samples_{corner}").is_dir()]
+    if not crossings:
+        raise RecordError(f"{folder}: no crossing has a value")
+
+    header = ["Crossing"] + [f"{name} ({rows[name][2]} {rows[name][1]})" for name in plain + sampled]
+    lines = []
+    open_items = []
+    for corner in crossings:
+        cells = [corner]
+        for name in plain:
+            found = values.get((name, corner))
+            if not found:
+                cells.append("no value")
+                open_items.append(f"{name} at {corner}: the run gave no value")
+                continue
+            value = worst(found, rows[name][2])
+            text = f"{value:.4g}"
+            if misses(value, rows[name][1], rows[name][2]):
+                text += " (missed)"
+                open_items.append(f"{name} at {corner}: {value:.4g}")
+            cells.append(text)
+        for name in sampled:
+            sample_folder = folder / f"samples_{corner}"
+            if not sample_folder.is_dir():
+                cells.append("not run")
+                continue
+            # a sampled row gives mean minus and plus 3 sigma, so its worst is the statistic
+            try:
+                found = read_values(sample_folder / "spec" / "values.csv").get((name, corner))
+            except RecordError as error:
+                found = None
+                open_items.append(f"{name} at {corner}: {error}")
+            if not found:
+                cells.append("no value")
+                if not open_items or not open_items[-1].startswith(f"{name} at {corner}"):
+                    open_items.append(f"{name} at {corner}: the sample run gave no value")
+                continue
+            value = worst(found, rows[name][2])
+            text = f"{value:.4g}"
+            if misses(value, rows[name][1], rows[name][2]):
+                text += " (missed)"
+                open_items.append(f"{name} at {corner}: {value:.4g}")
+            cells.append(text)
+        lines.append(cells)
+    return header, lines, open_items, run
+
+
+def render(header, lines, open_items, run):
+    out = ["Crossings", "=========", "",
+           "Every bench of the whole circuit was run once at each crossing of process,",
+           "supply, temperature and resistor spread below, on the schematic netlists.",
+           f"The figures come from {run}.",
+           "A crossing's name gives the process, the temperature (cold is -40 C, hot is",
+           "100 C), rlow or rhigh for the resistor and capacitor spread, and vdrv_high or",
+           "vdrv_low where vdd and vdrv sit at opposite ends of 1.62 to 1.98 V. Where no",
+           "split is named both supplies are at 1.62 V, except ff_rhigh_hot at 1.98 V.",
+           "skew_samples is the mean plus 3 sigma of 30 fixed-seed mismatch samples.", "",
+           ".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + lines:
+        out.append(f"   * - {cells[0]}")
+        out.extend(f"     - {cell}" for cell in cells[1:])
+    out.append("")
+    if open_items:
+        out += ["Missed or without a value:", ""]
+        out += [f"- {item}" for item in open_items]
+    else:
+        out.append("Every figure above meets its limit.")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("config", help="the crossings configuration")
+    parser.add_argument("folder", help="folder of the runs: all/ and samples_CORNER/")
+    parser.add_argument("--run", required=True, help="words that name the run, for the table's text")
+    parser.add_argument("-o", "--output", help="rst file to write (default: standard output)")
+    args = parser.parse_args(argv)
+    try:
+        text = render(*table(args.config, args.folder, args.run))
+    except RecordError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    if args.output:
+        pathlib.Path(args.output).write_text(text)
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
