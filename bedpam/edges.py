@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from bedpam.optics import (SEGMENTS, WaveformError, crossings, lane_bits, matched_edges, read_description,
-                           read_raw, report)
+from bedpam.optics import (SEGMENTS, WaveformError, crossings, edge_times, lane_bits, matched_edges,
+                           read_description, read_raw, report)
 
 SETTLE_SYMBOLS = 2
 
@@ -58,6 +58,24 @@ def displacement(time_on, traces_on, time_off, traces_off, description):
                 raise WaveformError(f"{name} has too few edges to compare")
             value = float(np.ptp(shifts))
             worst = value if worst is None else max(worst, value)
+    return worst * 1e12
+
+
+def slowest_edge(time, traces, description):
+    """Slowest 20-80% rise or fall over the four segments, thresholds from the DC rail.
+
+    Every segment must switch at full swing after the first symbols, and a
+    segment with no such edge in either direction fails.
+    """
+    rail = float(np.median(traces["vdrv_dc"]))
+    after = description["start"] + SETTLE_SYMBOLS * description["unit"]
+    worst = None
+    for name in SEGMENTS:
+        rises, falls = edge_times(time, traces[name], 0.2 * rail, 0.8 * rail, after)
+        if not rises or not falls:
+            raise WaveformError(f"{name} has no full-swing {'rise' if not rises else 'fall'}")
+        value = max(max(rises), max(falls))
+        worst = value if worst is None else max(worst, value)
     return worst * 1e12
 
 
@@ -122,6 +140,9 @@ def main(argv=None):
     three = commands.add_parser("pd", help="power-down current and wake-up time")
     three.add_argument("raw")
     three.add_argument("--stim", required=True)
+    four = commands.add_parser("lanes", help="slowest segment edge of a run of the core alone")
+    four.add_argument("raw")
+    four.add_argument("--stim", required=True)
     args = parser.parse_args(argv)
     names = list(SEGMENTS) + ["vdrv_dc"]
     try:
@@ -130,6 +151,9 @@ def main(argv=None):
             time, traces = read_raw(args.raw, names + ["vdrv", "pd", "i(vvdd)", "i(vvdrv)"])
             idle, wake = power_down(time, traces, description)
             figures = {"idle_ua": idle, "wake_ns": wake}
+        elif args.command == "lanes":
+            time, traces = read_raw(args.raw, names)
+            figures = {"edge_ps": slowest_edge(time, traces, description)}
         elif args.command == "skew":
             time, traces = read_raw(args.raw, names)
             figures = {"skew_ps": skew(time, traces, description)}

@@ -76,11 +76,12 @@ def ramp_points(bits, unit, start, edge_2080, low, high, jitter=None):
 
 
 def write_stimulus(path, order=7, rate=2.5e9, swing=0.33, common=1.2, edge=35e-12,
-                   start=2e-9, jitter_ps=0.0, seed=1, symbols=None):
+                   start=2e-9, jitter_ps=0.0, seed=1, symbols=None, reference="0"):
     """Write the four pin sources as a SPICE include, and a JSON description beside it.
 
     swing is the open-circuit differential p-p amplitude; each pin's source sits
-    behind the bench's own 50 ohm resistor.
+    behind the bench's own source resistor. The sources return to the node
+    reference, which a bench can hold at a common mode of its own.
     """
     if symbols is None:
         symbols, preamble = pattern(order)
@@ -98,7 +99,7 @@ def write_stimulus(path, order=7, rate=2.5e9, swing=0.33, common=1.2, edge=35e-1
             low = common - sign * swing / 4
             points = ramp_points(bits, unit, start, edge, low, high, jitter)
             body = " ".join(f"{t:.5e} {v:.5f}" for t, v in points)
-            lines.append(f"vsrc_{name}_{side} src_{name}_{side} 0 pwl({body})")
+            lines.append(f"vsrc_{name}_{side} src_{name}_{side} {reference} pwl({body})")
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -122,6 +123,8 @@ def main(argv=None):
     parser.add_argument("--order", type=int, default=7)
     parser.add_argument("--rate", type=float, default=2.5e9, help="symbol rate in Bd")
     parser.add_argument("--swing", type=float, default=0.33)
+    parser.add_argument("--common", type=float, default=1.2, help="common mode against the reference node")
+    parser.add_argument("--reference", default="0", help="node the sources return to")
     parser.add_argument("--jitter-ps", type=float, default=0.0)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--symbols", help="comma-separated symbol list in place of the PRBS")
@@ -132,8 +135,9 @@ def main(argv=None):
         symbols = [int(s) for s in args.symbols.split(",")] * args.repeat
         if any(s not in (0, 1, 2, 3) for s in symbols):
             parser.error("symbols are 0 to 3")
-    description = write_stimulus(args.output, args.order, args.rate, args.swing,
-                                 jitter_ps=args.jitter_ps, seed=args.seed, symbols=symbols)
+    description = write_stimulus(args.output, args.order, args.rate, args.swing, args.common,
+                                 jitter_ps=args.jitter_ps, seed=args.seed, symbols=symbols,
+                                 reference=args.reference)
     print(f"{args.output}: {len(description['symbols'])} symbols, stop {description['stop'] * 1e9:.3f} ns")
     return 0
 

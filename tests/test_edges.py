@@ -97,3 +97,26 @@ def test_power_down_known(tmp_path, wake_at):
 def test_power_down_never_waking_fails(tmp_path):
     raw, stim = power_down_run(tmp_path, 80e-9, 4e-6)
     assert edges.main(["pd", str(raw), "--stim", str(stim)]) != 0
+
+
+def lanes_of(tmp_path, **changes):
+    raw, stim = prbs_run(tmp_path, [0, 3, 1, 2] * 4, power=False, **changes)
+    time, traces = optics.read_raw(raw, list(optics.SEGMENTS) + ["vdrv_dc"])
+    return edges.slowest_edge(time, traces, optics.read_description(stim))
+
+
+@pytest.mark.parametrize("slow", ["seg_a_msb", "seg_b_lsb"])
+@pytest.mark.parametrize("kind", ["rises", "falls"])
+def test_slowest_edge_found_in_either_direction(tmp_path, slow, kind):
+    times = {name: 40e-12 for name in optics.SEGMENTS}
+    times[slow] = 95e-12
+    assert lanes_of(tmp_path, **{kind: times}) == pytest.approx(95, abs=1)
+
+
+def test_slowest_edge_of_equal_lanes(tmp_path):
+    assert lanes_of(tmp_path) == pytest.approx(40, abs=1)
+
+
+def test_half_swing_segment_fails_slowest_edge(tmp_path):
+    with pytest.raises(optics.WaveformError):
+        lanes_of(tmp_path, swings={"seg_b_msb": 0.5})
