@@ -1,9 +1,12 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = cml_rx cml2cmos segdrv_msb segdrv_lsb bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 STIMULI = build/stim/prbs7_2g5.inc build/stim/prbs7_3g2.inc build/stim/clock.inc build/stim/skew.inc \
-    build/stim/wake.inc
+    build/stim/wake.inc build/stim/lanes.inc
+INSTALLED = build/python.stamp
 
 CORNER ?= tt
 VDD ?= 1.8
@@ -15,10 +18,29 @@ VIEW ?= sch
 LENGTHS ?= 988,512
 RUN = $(CORNER)_$(subst -,m,$(TEMP))
 RAW ?= out/$(RUN).raw
+JOBS ?= 8
 
-.PHONY: all netlist stim tran optics eye test signoff drc lvs pex model-check clean
+# the whole circuit: schematic cells and the core's SPICE level, or the extracted core
+ifeq ($(VIEW),pex)
+TRAN_CELLS = build/xschem/cml_rx.spice build/xschem/bias.spice build/extracted/core.spice
+TRAN_NEEDS = netlist build/extracted/core.spice
+else
+TRAN_CELLS = $(NETLISTS) spice/core.spice
+TRAN_NEEDS = netlist
+endif
 
-all: netlist stim
+.PHONY: all netlist stim install tran optics eye test signoff layout lvs-netlist drc lvs pex plots \
+    crossings model-check clean
+
+all: netlist stim layout
+
+install: $(INSTALLED)
+
+# the package and its test tools, installed once from the Makefile
+$(INSTALLED): pyproject.toml
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -32,48 +54,105 @@ build/xschem/%.spice: xschem/%.sch
 
 stim: $(STIMULI)
 
-build/stim/prbs7_2g5.inc: bedpam/prbs.py Makefile
+build/stim/prbs7_2g5.inc: bedpam/prbs.py Makefile $(INSTALLED)
 	$(PYTHON) -m bedpam.prbs $@ --order 7 --rate 2.5e9
 
-build/stim/prbs7_3g2.inc: bedpam/prbs.py Makefile
+build/stim/prbs7_3g2.inc: bedpam/prbs.py Makefile $(INSTALLED)
 	$(PYTHON) -m bedpam.prbs $@ --order 7 --rate 3.2e9
 
-build/stim/clock.inc: bedpam/prbs.py Makefile
+build/stim/clock.inc: bedpam/prbs.py Makefile $(INSTALLED)
 	$(PYTHON) -m bedpam.prbs $@ --symbols 0,3 --repeat 24
 
-build/stim/wake.inc: bedpam/prbs.py Makefile
+build/stim/wake.inc: bedpam/prbs.py Makefile $(INSTALLED)
 	$(PYTHON) -m bedpam.prbs $@ --symbols 0,3 --repeat 170
 
-build/stim/skew.inc: bedpam/prbs.py Makefile
+build/stim/skew.inc: bedpam/prbs.py Makefile $(INSTALLED)
 	$(PYTHON) -m bedpam.prbs $@ --symbols 0,3,0,3,1,2,1,2 --repeat 4
 
-tran: netlist stim
+# the core alone, driven as the receivers drive it: 0.75 V p-p differential about a bench common mode
+build/stim/lanes.inc: bedpam/prbs.py Makefile $(INSTALLED)
+	$(PYTHON) -m bedpam.prbs $@ --symbols 0,3,1,2 --repeat 6 --swing 0.75 --common 0 --reference rx_cm
+
+tran: $(TRAN_NEEDS) stim
 	@mkdir -p build/tran out
-	$(PYTHON) -m bedpam.deck benches/prbs.sp --cells $(NETLISTS) --process $(CORNER) \
+	$(PYTHON) -m bedpam.deck benches/prbs.sp --cells $(TRAN_CELLS) --process $(CORNER) \
 	    --vdd $(VDD) --vdrv $(VDRV) --temp $(TEMP) --res $(RES) --cap $(CAP) \
-	    --dir build/tran/$(RUN) --run > build/tran/$(RUN).log 2>&1 \
-	    || { tail -20 build/tran/$(RUN).log; exit 1; }
-	cp build/tran/$(RUN)/prbs.raw $(RAW)
+	    --dir build/tran/$(RUN)_$(VIEW) --run > build/tran/$(RUN)_$(VIEW).log 2>&1 \
+	    || { tail -20 build/tran/$(RUN)_$(VIEW).log; exit 1; }
+	cp build/tran/$(RUN)_$(VIEW)/prbs.raw $(RAW)
 	cp build/stim/prbs7_2g5.json $(basename $(RAW)).json
 
-optics:
+optics: $(INSTALLED)
 	$(PYTHON) -m bedpam.optics $(RAW) --lengths $(LENGTHS)
 
-eye:
+# with VIEW=pex the run itself is made here, on the extracted core
 ifeq ($(VIEW),pex)
-	@echo "eye: VIEW=pex needs the extracted core, which is not built yet (the core is not drawn)"; exit 1
-else
-	$(PYTHON) -m bedpam.eye $(RAW) --lengths $(LENGTHS) -o $(basename $(RAW))_eye.png
+eye: tran
 endif
+eye: $(INSTALLED)
+	$(PYTHON) -m bedpam.eye $(RAW) --lengths $(LENGTHS) -o $(basename $(RAW))_eye.png
 
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist stim
+signoff: netlist stim layout lvs-netlist $(INSTALLED)
 	signoff run signoff/bedpam.toml
+	signoff run signoff/core.toml
 
-drc lvs pex:
-	@echo "$@: not built yet, the core layout does not exist"; exit 1
+# layout of the core, written by Magic from the script
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/cml2cmos.tcl layout/segdrv.tcl
+	@mkdir -p build/layout
+	cd layout && magic -dnull -noconsole -rcfile $(MAGICRC) core.tcl > ../build/layout/magic.log 2>&1 \
+	    || { tail -20 ../build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "core.gds not written, see build/layout/magic.log"; exit 1; }
+
+# the core's schematic for LVS: its SPICE level with the netlists of its children
+lvs-netlist: build/lvs/core.spice
+
+build/lvs/core.spice: spice/core.spice build/xschem/cml2cmos.spice build/xschem/segdrv_msb.spice \
+    build/xschem/segdrv_lsb.spice
+	@mkdir -p build/lvs
+	cat $^ > $@
+
+drc: layout lvs-netlist $(INSTALLED)
+	signoff run signoff/core.toml --only drc
+
+lvs: layout lvs-netlist $(INSTALLED)
+	signoff run signoff/core.toml --only lvs
+
+pex: build/extracted/core.spice
+
+build/extracted/core.spice: build/layout/core.gds build/lvs/core.spice
+	signoff extract signoff/core.toml core
+
+plots: doc/plots/core.png
+
+doc/plots/core.png: build/layout/core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
+# every bench once at every crossing of benches/crossings.toml, recorded in doc/crossings.rst;
+# a run that misses or fails goes on, because the table records failures as well
+CROSSINGS = $(shell sed -n 's/^name = "\([a-z_]*\)"$$/\1/p' benches/crossings.toml | head -25)
+SAMPLED = ss_cold ff_hot $(filter %_vdrv_high %_vdrv_low,$(CROSSINGS))
+SWEEP = $(filter-out ss_cold ff_hot,$(CROSSINGS))
+
+crossings: netlist stim $(INSTALLED)
+	@mkdir -p build/crossings
+	-signoff sim benches/crossings.toml prbs ripple skew loop dcop pd --samples 0 -j $(JOBS) \
+	    --corner $(subst $(space),$(comma),$(strip $(SWEEP))) --out build/crossings/all \
+	    > build/crossings/all.log 2>&1
+	for corner in $(SAMPLED); do \
+	    signoff sim benches/crossings.toml skew -j $(JOBS) --corner $$corner \
+	        --out build/crossings/samples_$$corner > build/crossings/samples_$$corner.log 2>&1; \
+	done
+	$(PYTHON) -m bedpam.crossings benches/crossings.toml build/crossings -o doc/crossings.rst \
+	    --run "\`\`make crossings\`\` at commit $$(git rev-parse --short HEAD) (signoff sim, schematic netlists)"
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
 model-check:
 	@echo "model-check: not built yet, the Verilog-A model does not exist"; exit 1

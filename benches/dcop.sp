@@ -1,5 +1,4 @@
 bedpam dcop: saturation margins of the biased devices at the balanced operating point
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/bedpam.spice
 .include $ROOT/benches/fixture.spice
 

@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Phase margin of every resistive-feedback inverter loop in cml2cmos, once per lane kind."""
+"""Phase margin of every resistive-feedback inverter loop in cml2cmos, once per lane kind.
+
+The converter stays schematic here, because the flat extracted core has no
+resistor to break, and the drawn wiring of both loop nets is added from the
+extracted core.
+"""
 
 import os
 import pathlib
@@ -8,6 +13,8 @@ import subprocess
 import sys
 
 LANES = ("segdrv_msb", "segdrv_lsb")
+EXTRACTED = pathlib.Path(__file__).resolve().parent.parent / "build" / "extracted" / "core_merged.spice"
+EXTRACTED_LANE = "xconv_a_msb_"
 SOURCE_OHMS = 1000
 WIRE_FARADS = 4.5e-15
 
@@ -73,7 +80,30 @@ def load_instance(lines, lane):
     return "xload " + " ".join(nets.get(port.lower(), f"load_{port}") for port in ports) + f" {lane}"
 
 
-def deck(header, netlist, cell, lane, loop):
+def wiring(path, nets):
+    """Wiring capacitance of each named converter net in the extracted core, lane A-MSB."""
+    if not path.is_file():
+        fail(f"no extracted core at {path} (make pex)")
+    total = {net: 0.0 for net in nets}
+    found = False
+    for line in statements(path.read_text()):
+        words = line.split()
+        if len(words) < 4 or words[0][0] not in "cC":
+            continue
+        try:
+            value = float(words[3])
+        except ValueError:
+            fail(f"unreadable capacitor in {path}: {line}")
+        for net in nets:
+            if EXTRACTED_LANE + net in words[1:3]:
+                total[net] += value
+                found = True
+    if not found:
+        fail(f"no capacitance on {', '.join(EXTRACTED_LANE + net for net in nets)} in {path}")
+    return total
+
+
+def deck(header, netlist, cell, lane, loop, loads):
     lines = statements(netlist.read_text())
     ports = [word for word in cell[0].split()[2:] if "=" not in word]
     body = list(cell[1:-1])
@@ -85,9 +115,13 @@ def deck(header, netlist, cell, lane, loop):
     words = body[index].split()
     words[1:3] = [inner, "loop_load"] if words[1] == inner else ["loop_load", inner]
     body[index] = " ".join(words)
-    modified = [f".subckt cml2cmos_loop {' '.join(ports)} {outer} loop_load", *body, ".ends cml2cmos_loop"]
+    # the drawn core's wiring on both ends of the loop, as grounded capacitors
+    extra = [f"cx_{net} {net} vss {value:.4g}" for net, value in loads.items()]
+    modified = [f".subckt cml2cmos_loop {' '.join(ports)} {outer} loop_load", *body, *extra,
+                ".ends cml2cmos_loop"]
 
-    nets = {"inp": "inp", "inn": "inn", "out": "out", "ibias": "ibias", "pd": "0", "vdd": "vdd", "vss": "0"}
+    nets = {"inp": "inp", "inn": "inn", "out": "out", "ibias": "ibias", "pd": "0", "vdd": "vdd", "vdrv": "vdrv",
+            "vss": "0"}
     missing = [port for port in ports if port.lower() not in nets]
     if missing:
         fail(f"unexpected cml2cmos ports {' '.join(missing)}")
@@ -168,7 +202,8 @@ def main():
     for lane in LANES:
         for loop in loops:
             name = f"{lane}_{loop[2]}"
-            value = measure(folder, name, lane, deck(header, netlist, cell, lane, loop))
+            loads = wiring(EXTRACTED, (loop[1], loop[2]))
+            value = measure(folder, name, lane, deck(header, netlist, cell, lane, loop, loads))
             print(f"pm_deg = {value:.2f}")
     return 0
 

@@ -1,5 +1,4 @@
 bedpam prbs: PRBS7 PAM-4 at 2.5 GBd through the whole circuit
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/bedpam.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/build/stim/prbs7_2g5.inc

@@ -1,5 +1,4 @@
 bedpam rate32: PRBS7 PAM-4 at 3.2 GBd through the whole circuit
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/bedpam.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/build/stim/prbs7_3g2.inc

@@ -1,5 +1,4 @@
 bedpam ripple: clock pattern on both bits, with and without the vdrv ripple
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/bedpam.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/build/stim/clock.inc

@@ -1,5 +1,4 @@
 bedpam skew: MSB and LSB switching together, like and opposite edges
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/bedpam.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/build/stim/skew.inc

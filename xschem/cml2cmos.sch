@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 1120 270 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 300 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {lvt, 0.26 mA crowbar at tt} 1160 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 600 0 0 {name=M9
-W=3
+W=2.5
 L=0.15
 nf=2
 mult=1
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 1080 600 0 0 {name=l33 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 1120 570 0 0 {name=l34 sig_type=std_logic lab=fbout}
 C {devices/lab_pin.sym} 1120 630 0 0 {name=l35 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 1120 600 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {ratio 4 with m8 for a trip point near 0.52 vdd} 1160 640 0 0 0.2 0.2 {}
+T {2.5 um, ratio 4.8 with m8: sets the cold-to-hot rise/fall balance of the extracted lane} 1160 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 850 0 0 {name=M10
 W=8
 L=0.15
@@ -230,7 +230,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l45 sig_type=std_logic lab=fbout}
 C {devices/lab_pin.sym} 1720 330 0 0 {name=l46 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1720 270 0 0 {name=l47 sig_type=std_logic lab=out_head}
-C {devices/lab_pin.sym} 1720 300 0 0 {name=l48 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1720 300 0 0 {name=l48 sig_type=std_logic lab=vdrv}
 T {ratio with m13 trimmed for equal rise and fall} 1760 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 600 0 0 {name=M13
 W=4.4
@@ -305,6 +305,7 @@ C {devices/opin.sym} -600 180 0 0 {name=p3 lab=out}
 C {devices/ipin.sym} -600 220 0 0 {name=p4 lab=ibias}
 C {devices/ipin.sym} -600 260 0 0 {name=p5 lab=pd}
 C {devices/iopin.sym} -600 300 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -600 380 0 0 {name=p8 lab=vdrv}
 C {devices/iopin.sym} -600 340 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 100 0 0 {name=M16
 L=0.15
@@ -323,5 +324,6 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l90 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1720 130 0 0 {name=l91 sig_type=std_logic lab=out_head}
 C {devices/lab_pin.sym} 1720 70 0 0 {name=l92 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1720 100 0 0 {name=l93 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1720 100 0 0 {name=l93 sig_type=std_logic lab=vdrv}
 T {header off in power-down, m12 leaks 3 uA at ff_hot} 1760 140 0 0 0.2 0.2 {}
+T {n-wells of m12 and m16 on vdrv: a higher vdrv slows the rising output, which the final stage speeds} 1760 160 0 0 0.2 0.2 {}

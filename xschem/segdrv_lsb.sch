@@ -10,7 +10,7 @@ C {devices/iopin.sym} 40 -260 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} 40 -230 0 0 {name=p4 lab=vdrv}
 C {devices/iopin.sym} 40 -200 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -130 0 0 {name=MP1
-W=2.68
+W=3.75
 L=0.18
 nf=1
 mult=1
@@ -25,7 +25,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 30 0 0 {name=MN1
-W=1.22
+W=1.71
 L=0.15
 nf=1
 mult=1
@@ -47,10 +47,10 @@ C {devices/lab_pin.sym} 280 30 0 0 {name=l5 lab=in}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l6 lab=stage1}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 60 0 1 {name=l8 lab=vss}
-T {0.58 x msb, one finger} 220 -240 0 0 0.2 0.2 {}
-T {0.58 x msb, one finger} 220 90 0 0 0.2 0.2 {}
+T {0.82 x msb: the extracted wiring does not scale with the load} 220 -240 0 0 0.2 0.2 {}
+T {0.82 x msb, one finger} 220 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -130 0 0 {name=MP2
-W=7.91
+W=11.9
 L=0.18
 nf=2
 mult=1
@@ -65,7 +65,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 600 30 0 0 {name=MN2
-W=4.3
+W=5.92
 L=0.15
 nf=1
 mult=1
@@ -81,16 +81,16 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 580 -130 0 0 {name=l9 lab=stage1}
 C {devices/lab_pin.sym} 620 -160 0 1 {name=l10 lab=vdd}
-C {devices/lab_pin.sym} 620 -130 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 620 -130 0 1 {name=l11 lab=vdrv}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l12 lab=stage2}
 C {devices/lab_pin.sym} 580 30 0 0 {name=l13 lab=stage1}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l14 lab=stage2}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 620 60 0 1 {name=l16 lab=vss}
-T {0.58 x msb, wider fingers track msb delay} 520 -240 0 0 0.2 0.2 {}
-T {0.58 x msb, wider fingers track msb delay} 520 90 0 0 0.2 0.2 {}
+T {0.7 x msb, n-well on vdrv as in msb} 520 -240 0 0 0.2 0.2 {}
+T {0.64 x msb, evens the lsb delay on the extracted core} 520 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -130 0 0 {name=MP3
-W=25.89
+W=31.4
 L=0.18
 nf=6
 mult=1
@@ -105,7 +105,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 900 30 0 0 {name=MN3
-W=9.89
+W=11.75
 L=0.15
 nf=3
 mult=1
@@ -127,10 +127,10 @@ C {devices/lab_pin.sym} 880 30 0 0 {name=l21 lab=stage2}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l22 lab=stage3}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 920 60 0 1 {name=l24 lab=vss}
-T {0.58 x msb, wider fingers track msb delay} 820 -240 0 0 0.2 0.2 {}
+T {0.61 x msb, evens the lsb delay on the extracted core} 820 -240 0 0 0.2 0.2 {}
 T {0.58 x msb, wider fingers track msb delay} 820 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -130 0 0 {name=MP4
-W=71.55
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -130 0 0 {name=MP4
+W=90.15
 L=0.18
 nf=17
 mult=1
@@ -141,7 +141,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1200 30 0 0 {name=MN4
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 1180 30 0 0 {name=l29 lab=stage3}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l30 lab=out}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1220 60 0 1 {name=l32 lab=vss}
-T {0.58 x msb, l 0.18 for split-supply leakage} 1120 -240 0 0 0.2 0.2 {}
+T {0.61 x msb, hvt at l 0.18 for split-supply leakage} 1120 -240 0 0 0.2 0.2 {}
 T {0.58 x msb, wider fingers track msb delay} 1120 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MPD
 W=0.96

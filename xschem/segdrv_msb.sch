@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 320 60 0 1 {name=l8 lab=vss}
 T {4.6 um trims the rise/fall delay balance} 220 -240 0 0 0.2 0.2 {}
 T {2.1 um in 2 fingers, area set by delay mismatch} 220 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -130 0 0 {name=MP2
-W=13.6
+W=17
 L=0.18
 nf=4
 mult=1
@@ -65,7 +65,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 600 30 0 0 {name=MN2
-W=7.4
+W=9.25
 L=0.15
 nf=2
 mult=1
@@ -81,16 +81,16 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 580 -130 0 0 {name=l9 lab=stage1}
 C {devices/lab_pin.sym} 620 -160 0 1 {name=l10 lab=vdd}
-C {devices/lab_pin.sym} 620 -130 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 620 -130 0 1 {name=l11 lab=vdrv}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l12 lab=stage2}
 C {devices/lab_pin.sym} 580 30 0 0 {name=l13 lab=stage1}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l14 lab=stage2}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 620 60 0 1 {name=l16 lab=vss}
-T {13.6 um, low ratio offsets stage 3 and 4} 520 -240 0 0 0.2 0.2 {}
-T {7.4 um, stage fan-out near 3} 520 90 0 0 0.2 0.2 {}
+T {17 um, n-well on vdrv: a higher vdrv slows the rise that the final stage speeds} 520 -240 0 0 0.2 0.2 {}
+T {9.25 um, fan-out near 3 into the larger stage 3} 520 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -130 0 0 {name=MP3
-W=44.5
+W=51.4
 L=0.18
 nf=15
 mult=1
@@ -105,7 +105,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 900 30 0 0 {name=MN3
-W=17
+W=20.2
 L=0.15
 nf=6
 mult=1
@@ -127,10 +127,10 @@ C {devices/lab_pin.sym} 880 30 0 0 {name=l21 lab=stage2}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l22 lab=stage3}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 920 60 0 1 {name=l24 lab=vss}
-T {44.5 um, ratio 2.6 for the final fall} 820 -240 0 0 0.2 0.2 {}
-T {17 um pulls the final gate down fast} 820 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -130 0 0 {name=MP4
-W=123
+T {51.4 um, a sharp final-gate edge; width sets the cold-to-hot rise/fall balance after extraction} 820 -240 0 0 0.2 0.2 {}
+T {20.2 um centres rise against fall on the extracted core} 820 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -130 0 0 {name=MP4
+W=147.6
 L=0.18
 nf=40
 mult=1
@@ -141,7 +141,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1200 30 0 0 {name=MN4
@@ -167,5 +167,5 @@ C {devices/lab_pin.sym} 1180 30 0 0 {name=l29 lab=stage3}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l30 lab=out}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1220 60 0 1 {name=l32 lab=vss}
-T {l 0.18 stops leakage when vdd is below vdrv, 123 um for the ss rise edge} 1120 -240 0 0 0.2 0.2 {}
+T {hvt at l 0.18 keeps the power-down leakage low with vdd below vdrv, 147.6 um for the ss rise edge} 1120 -240 0 0 0.2 0.2 {}
 T {31.5 um for the 20-80% fall into 258 fF} 1120 90 0 0 0.2 0.2 {}
