@@ -64,7 +64,7 @@ build/stim/clock.inc: bedpam/prbs.py Makefile $(INSTALLED)
 	$(PYTHON) -m bedpam.prbs $@ --symbols 0,3 --repeat 24
 
 build/stim/wake.inc: bedpam/prbs.py Makefile $(INSTALLED)
-	$(PYTHON) -m bedpam.prbs $@ --symbols 0,3 --repeat 170
+	$(PYTHON) -m bedpam.prbs $@ --symbols 0,3 --repeat 110
 
 build/stim/skew.inc: bedpam/prbs.py Makefile $(INSTALLED)
 	$(PYTHON) -m bedpam.prbs $@ --symbols 0,3,0,3,1,2,1,2 --repeat 4
@@ -102,7 +102,7 @@ signoff: netlist stim layout lvs-netlist $(INSTALLED)
 # layout of the core, written by Magic from the script
 layout: build/layout/core.gds
 
-build/layout/core.gds: layout/core.tcl layout/cml2cmos.tcl layout/segdrv.tcl
+build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout
 	cd layout && magic -dnull -noconsole -rcfile $(MAGICRC) core.tcl > ../build/layout/magic.log 2>&1 \
 	    || { tail -20 ../build/layout/magic.log; exit 1; }
