@@ -22,8 +22,8 @@ JOBS ?= 8
 
 # the whole circuit: schematic cells and the core's SPICE level, or the extracted core
 ifeq ($(VIEW),pex)
-TRAN_CELLS = build/xschem/cml_rx.spice build/xschem/bias.spice build/extracted/core.spice
-TRAN_NEEDS = netlist build/extracted/core.spice
+TRAN_CELLS = build/xschem/cml_rx.spice build/xschem/bias.spice build/extracted/core_merged.spice
+TRAN_NEEDS = netlist build/extracted/core_merged.spice
 else
 TRAN_CELLS = $(NETLISTS) spice/core.spice
 TRAN_NEEDS = netlist
@@ -95,7 +95,7 @@ eye: $(INSTALLED)
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist stim layout lvs-netlist $(INSTALLED)
+signoff: netlist stim pex $(INSTALLED)
 	signoff run signoff/bedpam.toml
 	signoff run signoff/core.toml
 
@@ -122,10 +122,14 @@ drc: layout lvs-netlist $(INSTALLED)
 lvs: layout lvs-netlist $(INSTALLED)
 	signoff run signoff/core.toml --only lvs
 
-pex: build/extracted/core.spice
+# Magic's flat extraction, and the same with parallel fingers merged, which the decks simulate
+pex: build/extracted/core_merged.spice
 
 build/extracted/core.spice: build/layout/core.gds build/lvs/core.spice
 	signoff extract signoff/core.toml core
+
+build/extracted/core_merged.spice: build/extracted/core.spice bedpam/merge.py $(INSTALLED)
+	$(PYTHON) -m bedpam.merge $< -o $@
 
 plots: doc/plots/core.png
 
@@ -138,7 +142,7 @@ CROSSINGS = $(shell sed -n 's/^name = "\([a-z_]*\)"$$/\1/p' benches/crossings.to
 SAMPLED = ss_cold ff_hot $(filter %_vdrv_high %_vdrv_low,$(CROSSINGS))
 SWEEP = $(filter-out ss_cold ff_hot,$(CROSSINGS))
 
-crossings: netlist stim $(INSTALLED)
+crossings: netlist stim pex $(INSTALLED)
 	@mkdir -p build/crossings
 	-signoff sim benches/crossings.toml prbs ripple skew loop dcop pd --samples 0 -j $(JOBS) \
 	    --corner $(subst $(space),$(comma),$(strip $(SWEEP))) --out build/crossings/all \

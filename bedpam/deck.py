@@ -39,9 +39,13 @@ def model_lines(process, res="nom", cap="nom", mismatch=False):
     ]
     for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
         lines.append(f".include {kit}/continuous/models_{part}.spice")
+    # the fixed-width resistor cells that an extracted netlist names come from rescap
+    spread = {"nom": "typical", "high": "high", "low": "low"}
     lines += [
         f".include {kit}/corners/{process}.spice",
         f".include {kit}/corners/{process}/specialized_cells.spice",
+        f".include {kit}/rescap/res_{spread[res]}__cap_{spread[cap]}.spice",
+        f".include {kit}/rescap/res_{spread[res]}__cap_{spread[cap]}__lin.spice",
     ]
     return lines
 
