@@ -78,19 +78,33 @@ Ports
      - 1.62 to 1.98 V, receivers, converters, bias and driver tapers
    * - vdrv
      - supply
-     - 1.62 to 1.98 V, final stage of each segment driver only
+     - 1.62 to 1.98 V, final stage of each segment driver and the n-wells of
+       the rising-path PMOS devices
    * - vss
      - ground
      -
+
+Operating conditions
+--------------------
+
+vdd and vdrv are independent, and either can sit anywhere from 1.62 to 1.98 V
+while the other is at either end of that range. The temperature range is -40
+to 100 C. vdrv must be up whenever vdd is, because the sources of the
+rising-path PMOS devices sit on vdd in n-wells tied to vdrv. With vdrv at 0 V
+and vdd up, those junctions conduct 91 mA at tt and 27 C (schematic, found by
+the review of the split-supply fix), which can trigger latch-up. Within the
+supply ranges the junctions are forward-biased by at most 0.36 V, which draws
+about 0.1 uA per device at 100 C.
 
 Blocks
 ------
 
 Every block is a leaf cell in xschem/ with the reason for each size beside the
 device. core.spice places the four lanes in the order A-MSB, A-LSB, B-MSB,
-B-LSB, and bedpam.spice adds the two receivers and the bias with the wire-load
-estimates between the blocks (0.15 fF/um of route, 0.2 fF/um on the segment
-outputs).
+B-LSB, and layout/core.tcl draws them (see Layout). bedpam.spice adds the two
+receivers and the bias with the wire-load estimates between the blocks
+(0.15 fF/um of route, 0.2 fF/um on the segment outputs). The core's own wiring
+comes from its extraction.
 
 cml_rx
   Two 50 ohm res_high_po resistors (four 200 ohm strips each) terminate the
@@ -110,15 +124,25 @@ cml2cmos
   the mirror path, so the rise and fall delays stay within about 2 ps of
   each other at every corner. A larger tail widens that spread. Arm B takes the receiver outputs swapped.
   In power-down the tail stops, a footer cuts the feedback inverter's crowbar
-  current, a header cuts the output PMOS, and out is held low.
+  current, a header cuts the output PMOS, and out is held low. The output PMOS
+  and its header sit in an n-well on vdrv, so that a higher vdrv slows the
+  converter's rising output, which the driver's final stage turns into the
+  segment's rising edge.
 
 segdrv_msb, segdrv_lsb
   Four inverters, the first three on vdd and the final one alone on vdrv, so
-  that the ripple on vdrv only moves the last edge. The final stage of the
-  MSB driver is 123/0.18 um PMOS and 31.5/0.15 um NMOS. segdrv_lsb scales
-  every width by 0.58, the ratio of the two segment loads, with fewer and
-  wider fingers to keep the delays of the two bits equal, and carries a dummy
-  gate on its input so that both converters see the same load.
+  that the ripple on vdrv only moves the last edge. Because the final stage's
+  input swings to vdd while its trip point follows vdrv, a split between the
+  supplies parts its rise and fall delays. The stage-2 PMOS therefore sits in
+  an n-well on vdrv, like the converter's output PMOS, and stage 3 is wide
+  enough to give the final gate a sharp edge, which shrinks the parting. The
+  final stage of the MSB driver is a 147.6/0.18 um high-threshold PMOS and a
+  31.5/0.15 um NMOS. The high threshold keeps the final PMOS off in
+  power-down with vdrv 0.36 V above vdd. The LSB driver is sized for its
+  132.4 fF segment, not by a plain 0.58 ratio, because the drawn wiring does
+  not scale with the devices. Its widths were set on the extracted core to
+  give both bits the same delay, and it carries a dummy gate on its input so
+  that both converters see the same load.
 
 bias
   An NMOS diode sinks iref, a 20 uA NMOS branch feeds a low-threshold PMOS
@@ -127,6 +151,37 @@ bias
   the PMOS gates go to vdd and the outputs are clamped to vss. The iref diode
   stays on, so the lanes follow their inputs again within 39 ns after pd
   falls (pd bench, schematic, worst corner in the results below).
+
+Layout
+------
+
+The drawn core is the cell core, 258.6 x 84.7 um, written by layout/core.tcl
+with the kit's device generators in Magic (``make layout``). The four lanes
+stand side by side at a 60 um pitch in the order A-MSB, A-LSB, B-MSB, B-LSB,
+each with its converter below its driver, and a column of shorted dummy
+devices closes the row at each end, so every lane has the same neighbours.
+The four receiver trunks and pd run along the bottom edge on met3 with the
+same length, shielded by vss on both sides, and every converter input drops to
+the lowest trunk so each trunk sees the same crossings. Each converter's input
+pair is interdigitated (ABBA) with dummies at both ends, and its mirror pair
+likewise. The final inverters sit on the top edge, and each segment leaves
+there on met2 at least 10.7 um wide (21.8 um for the MSB). vdd, vss and vdrv
+run on met4 straps, and the drivers' final vss and vdrv have straps of their
+own apart from the converters' rails.
+
+signoff/core.toml holds the drawn core to zero DRC errors in the kit's
+KLayout deck and in Magic's rules, an LVS match against spice/core.spice with
+its children's netlists, and the core_edges row of the core alone (benches/
+lanes.sp: the core driven through 1 kohm from a CML-level source, bias
+currents from sources, segments loaded as in the whole circuit). Extraction
+is capacitance only. Magic extracts every finger as a device (430 MOS
+devices), and bedpam.merge merges the parallel fingers (100 devices) for the
+whole-circuit decks, which signoff accepts through its extracted key after
+matching it against the schematic.
+
+.. figure:: plots/core.png
+
+   The drawn core (layout/core.tcl, rendered by ``make plots``).
 
 Results
 -------

@@ -50,7 +50,8 @@ not built yet.
      - high
      - The drawn core gets its own configuration of kind analog with locked
        limits.
-     - pending row core (the core is not drawn yet)
+     - signoff/core.toml (DRC, LVS, extraction and the core_edges row) and
+       its planted layout fault, tests/faults/arm_b_unswapped_layout.patch
    * - R5
      - A minimal first driver stage gives 4 to 6 ps of delay sigma per lane,
        so the MSB-minus-LSB sigma is 6 to 9 ps against a 6 ps budget.
@@ -86,4 +87,119 @@ not built yet.
        (test_rise_fall_delay_difference_shows). The case held for the first
        converter (row at 35.9 ps in the sign-off run on the schematic) and was
        mended in the converter, see doc/failures.rst. With vdd and vdrv split
-       it is still open, see signoff/pending
+       it is still open (S2)
+   * - S2
+     - With vdd at 1.62 V and vdrv at 1.98 V at ss and -40 C, the final
+       inverter's input swings to vdd while its trip point follows vdrv, so
+       its rise and fall delays part and the skew reads 69 ps at mean plus
+       3 sigma of 30 samples, against 30 ps.
+     - high
+     - The n-wells of the PMOS devices in the output's rising path sit on
+       vdrv, and the final-gate edge is sharpened (doc/failures.rst, three
+       attempts). The split skew is still over the limit.
+     - project row skew_split at the two worst split corners, and
+       doc/crossings.rst; open in signoff/pending
+   * - R8
+     - A locked row with samples runs them at tt alone, and an added corner
+       does not extend it, so a split corner alone would never be sampled.
+     - high
+     - A project row, skew_split, with 30 samples and statistic 3sigma at
+       the two worst split corners.
+     - signoff/bedpam.toml, row skew_split
+   * - R9
+     - MSB and LSB lanes share the sign of their rise-versus-fall
+       difference, which adds in full to the 1-2 and 2-1 changes, so an
+       8 ps budget per lane does not fit the 30 ps row.
+     - high
+     - Systematic skew of at most 15 ps at every corner and crossing, which
+       leaves 15 ps for 3 sigma.
+     - skew bench at every crossing, doc/crossings.rst. The budget is missed
+       at the sf and fs crossings and at the splits (listed there)
+   * - R10
+     - The extracted core is flat, so the loop bench has no resistor to
+       break and the dcop bench cannot find its devices by hierarchical name.
+     - high
+     - Both benches stay on the schematic cells, with the reason written
+       beside them. The loop bench adds the extracted capacitance of its two
+       nets.
+     - benches/loop.py and benches/dcop.py, rows stability and
+       saturation_margin
+   * - R11
+     - Once the decks simulate the extracted core, spice/core.spice feeds LVS
+       alone, so a circuit fault planted there is no longer simulated.
+     - high
+     - The arm-B slip moved into layout/core.tcl as the layout fault, and the
+       circuit fault sits in cml_rx, which stays schematic.
+     - faults of signoff/core.toml (lvs) and signoff/bedpam.toml
+       (saturation_margin)
+   * - R12
+     - Magic extracts every finger as a device, which makes the whole circuit
+       about 3.2 times heavier, and the splits, samples and extracted core
+       together would pass 30 minutes of CI.
+     - medium
+     - Sign-off on the extraction with parallel fingers merged
+       (bedpam.merge, the extracted key), samples at tt and the two worst
+       splits only, and a shorter pd bench.
+     - the CI time in the closing record of each change
+
+Review of the split-supply fix
+------------------------------
+
+The first fix for S2 (n-wells of the rising-path PMOS on vdrv, without the
+later taper changes) was given with the specification and the plan to a
+reviewer with no part in it, who ran the benches on its netlists at the
+splits (schematic, build/review_run). What it showed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - 30 mismatch samples at four splits give 36.4 to 43.9 ps at mean plus
+       3 sigma (sf, -40 C and ff, 100 C with vdrv high; fs at both
+       temperatures with vdrv low), with sigma up to 6.7 ps.
+     - high
+     - Not met. Body bias reaches the PMOS alone and cannot follow both sf
+       and fs. The taper retune brought no cure (doc/failures.rst).
+     - row skew_split, open in signoff/pending
+   * - F2
+     - The nominal systematic skew passes the 15 ps budget at five splits
+       (up to 23.4 ps).
+     - high
+     - As F1.
+     - doc/crossings.rst
+   * - F3
+     - The loop bench stops with "unexpected cml2cmos ports vdrv".
+     - medium
+     - The bench maps the new port.
+     - row stability
+   * - F4
+     - With vdrv at 0 V and vdd up, the source-to-well junctions of the
+       tracked PMOS devices conduct 91 mA at tt (120 mA at ff, 100 C), a
+       latch-up trigger.
+     - high
+     - vdrv must be up whenever vdd is, stated in the datasheet as a supply
+       sequence. No bench covers it.
+     - datasheet, operating conditions
+   * - F5
+     - With pd high and vdrv above vdd at ff and fs, 100 C, the idle current
+       is 45 to 50 uA, against 10 uA, because the final PMOS leaks with
+       0.36 V of gate drive. The first cut had the same fault.
+     - medium
+     - A high-threshold final PMOS, 1.2 times wider (3.6 and 4.0 uA there
+       on the schematic).
+     - row pd_current at the split corners, doc/crossings.rst
+
+The reviewer also found these to hold on the schematic: the ripple figure at
+all 14 corners and splits (at most 9.4 ps), the power-down current with vdd
+above vdrv (at most 1.3 uA), the junction current of the forward-biased wells
+at 100 C (about 0.1 uA per device), the wake-up at seven splits (at most
+39.4 ns) and the PRBS7 run at six splits (no symbol errors, RLM at least
+0.974). It did not check the extracted view, the skew samples at the other
+eight splits, vdrv left floating, or the n-well's resistance under switching
+current.

@@ -1,11 +1,13 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix. Every
-figure here is from a schematic simulation with the kit's models: the block's
-own bench driven and loaded as in the lane where the entry sits under a block,
-and the whole-circuit bench it names under Whole circuit. None comes from the
-model or an extracted layout.
+Each entry is a failure met while designing, with its cause and the fix. The
+figures come from simulations with the kit's models: the block's own bench
+driven and loaded as in the lane where the entry sits under a block, and the
+whole-circuit bench it names under Whole circuit. They are from the schematic
+netlists unless the entry names the extracted core (Magic's capacitance-only
+extraction of layout/core.tcl, parallel fingers merged). None comes from a
+model.
 
 cml_rx
 ------
@@ -177,8 +179,85 @@ Skew after the header
 
 Skew with split supplies
   With vdd and vdrv at opposite ends of their range, the skew bench without
-  mismatch reads 16 to 46 ps, against 30 ps. Cause: the final inverter's
-  input swings to vdd while its trip point follows vdrv, so its rising and
-  falling delays part by 18 to 39 ps, and the 1-2 and 2-1 symbol changes
-  compare a rising MSB edge with a falling LSB edge. Not fixed yet, and
-  listed in signoff/pending.
+  mismatch read 16 to 46 ps on the first cut, against 30 ps, and 69 ps at
+  mean plus 3 sigma of 30 samples at ss, -40 C, vdd 1.62 V, vdrv 1.98 V.
+  Cause: the final inverter's input swings to vdd while its trip point
+  follows vdrv, so its rising and falling delays part by 18 to 39 ps, and the
+  1-2 and 2-1 symbol changes compare a rising MSB edge with a falling LSB
+  edge. Three attempts are recorded, all on the schematic with the skew bench
+  (``signoff sim benches/crossings.toml skew`` on trial netlists, 12 split
+  crossings plus ss_cold and ff_hot, nominal devices unless samples are
+  named).
+
+  The first attempt put the n-wells of the PMOS devices in the output's
+  rising path on vdrv (the driver's stage-2 PMOS, the converter's output PMOS
+  and its power-down header), so that a higher vdrv slows the edge that the
+  final stage speeds. The nominal skew at the splits fell to 1.7 to 23.4 ps,
+  but with 30 samples the fix's review read 36.4 to 43.9 ps at four splits,
+  with a sigma up to 6.7 ps. Body bias acts on the PMOS alone, so it cannot
+  follow both the sf and the fs crossing, where the process already parts
+  the rise and fall delays by up to 20 ps with equal supplies.
+
+  The second attempt AC-coupled the final PMOS gate from stage 3, so that
+  both final gates swing by vdd at any split. With a plain coupling
+  capacitor the lanes came up stuck from the operating point. A keeper gated
+  by the output fought every falling kick and left the gate level 0.2 V off.
+  A keeper gated by stage 2, with a weak pull-down that defines the operating
+  point, worked, but the final stage then rose 15 to 55 ps slower than it
+  fell, the split still moved the skew by 20 ps because both edges scale with
+  vdrv, and the rise delay followed the 125 MHz ripple by up to 30 ps p-p at
+  ss_cold, because the gate is restored to vdrv only while the output is low.
+  It was dropped.
+
+  The third attempt kept the n-well tracking and retuned the taper. Scaling
+  one stage width at a time (stage 2 and 3 PMOS and NMOS, final PMOS,
+  converter output PMOS) and fitting the changes linearly predicted no better
+  than 18.4 ps at the worst crossing. A sharper final-gate edge, with stage 2
+  1.25 times and stage 3 1.5 times wider, cut the split's effect at ss_cold
+  from 20.7 to 1 ps, and the nominal skew stays within 25.1 ps at every split
+  and sf or fs crossing. With 30 samples it reads 37.1 to 46.8 ps at the
+  three worst splits. This is the design kept, with the final PMOS made a
+  high-threshold device (next entry). The split skew stays open in
+  signoff/pending with these figures.
+
+Power-down current with vdrv above vdd
+  The fix's review found 45 to 50 uA with pd high at ff and fs, 100 C, vdd
+  1.62 V, vdrv 1.98 V (pd bench), against 10 uA. Cause: in power-down stage
+  3 sits at vdd, so the final PMOS has 0.36 V of gate drive and leaks about
+  13 uA per MSB driver. The first cut had the same fault, which no bench had
+  run at a split. Fix: the final PMOS is a high-threshold device, 1.2 times
+  wider to keep its rise edge, which brings the current to 3.6 and 4.0 uA
+  there.
+
+Drawn core
+----------
+
+LSB lanes late after extraction
+  The first extraction of the drawn core put both LSB lanes 20 ps behind the
+  MSB lanes at tt (skew bench on the extracted core, 23.1 ps without
+  mismatch), and the whole chain 115 ps slower than on the schematic. Cause:
+  the wiring inside a driver cell does not scale with its devices, so the
+  LSB stages, at 0.58 of the MSB widths, carry 0.68 of the MSB wiring, and
+  the single-finger LSB first stage lost 10 ps to it alone. Fix: the LSB
+  first stage at 0.82 of the MSB widths, its second stage at 0.7 (PMOS) and
+  0.64 (NMOS), and its final PMOS at 0.61, tuned on the extracted core. The
+  input dummy gate stays, because the converter then sees within 3% of the
+  MSB lane's load.
+
+Rise-versus-fall spread after extraction
+  With the LSB delay mended, the extracted lane's rise came 12 ps after its
+  fall at ss_cold and 15.5 ps before it at ff_hot, where the schematic had
+  kept both within 6 ps. Cause: the extracted wiring changes the weights of
+  the converter's temperature balance. Narrowing the restoring inverter's
+  NMOS or the feedback inverter's PMOS moved both corners along the same line
+  and could not close the spread. Fix: the feedback inverter's NMOS at
+  2.5 um, which narrows the spread, with the drivers' stage-3 PMOS at
+  51.4 um (MSB) and stage-3 NMOS at 20.2 um to centre it. The skew bench on
+  the extracted core then reads 3.3, 6.8 and 9.7 ps at tt, ss_cold and
+  ff_hot without mismatch. The sf and fs crossings are worse than on the
+  schematic (doc/crossings.rst).
+
+Saturation margin after the converter retune
+  The 2.5 um feedback NMOS raises the trip point of node sum, which brings
+  the mirror's output device closer to triode. The dcop bench reads 63.9 mV
+  at fs_low_hot (84.7 mV before), still above the 50 mV row.
