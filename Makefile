@@ -149,10 +149,11 @@ crossings: netlist stim pex $(INSTALLED)
 	    > build/crossings/all.log 2>&1
 	for corner in $(SAMPLED); do \
 	    signoff sim benches/crossings.toml skew -j $(JOBS) --corner $$corner \
-	        --out build/crossings/samples_$$corner > build/crossings/samples_$$corner.log 2>&1; \
+	        --out build/crossings/samples_$$corner > build/crossings/samples_$$corner.log 2>&1 || true; \
 	done
 	$(PYTHON) -m bedpam.crossings benches/crossings.toml build/crossings -o doc/crossings.rst \
-	    --run "\`\`make crossings\`\` at commit $$(git rev-parse --short HEAD) (signoff sim, schematic netlists)"
+	    --sweep $(subst $(space),$(comma),$(strip $(SWEEP))) \
+	    --run "\`\`make crossings\`\` at commit $$(git rev-parse --short HEAD) (signoff sim on the extracted core with parallel fingers merged, receivers and bias schematic)"
 
 comma := ,
 empty :=

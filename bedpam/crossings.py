@@ -57,7 +57,9 @@ def misses(value, bound, direction):
     return value < bound if direction == "min" else value > bound
 
 
-def table(config, folder, run):
+def table(config, folder, run, sweep=None):
+    """Cells of the record. Corners outside sweep (when given) were sampled alone, so their
+    plain rows are marked as not run rather than missing."""
     rows, corners = rows_of(config)
     folder = pathlib.Path(folder)
     values = read_values(folder / "all" / "spec" / "values.csv")
@@ -75,6 +77,9 @@ def table(config, folder, run):
         cells = [corner]
         for name in plain:
             found = values.get((name, corner))
+            if sweep is not None and corner not in sweep:
+                cells.append("not run")
+                continue
             if not found:
                 cells.append("no value")
                 open_items.append(f"{name} at {corner}: the run gave no value")
@@ -114,7 +119,8 @@ def table(config, folder, run):
 def render(header, lines, open_items, run):
     out = ["Crossings", "=========", "",
            "Every bench of the whole circuit was run once at each crossing of process,",
-           "supply, temperature and resistor spread below, on the schematic netlists.",
+           "supply, temperature and resistor spread below, and the skew bench's 30",
+           "mismatch samples at the splits and the two locked extremes.",
            f"The figures come from {run}.",
            "A crossing's name gives the process, the temperature (cold is -40 C, hot is",
            "100 C), rlow or rhigh for the resistor and capacitor spread, and vdrv_high or",
@@ -140,9 +146,11 @@ def main(argv=None):
     parser.add_argument("folder", help="folder of the runs: all/ and samples_CORNER/")
     parser.add_argument("--run", required=True, help="words that name the run, for the table's text")
     parser.add_argument("-o", "--output", help="rst file to write (default: standard output)")
+    parser.add_argument("--sweep", help="comma-separated corners that the plain run covered")
     args = parser.parse_args(argv)
+    sweep = set(args.sweep.split(",")) if args.sweep else None
     try:
-        text = render(*table(args.config, args.folder, args.run))
+        text = render(*table(args.config, args.folder, args.run, sweep))
     except RecordError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -340,20 +340,32 @@ preamble, which repeats the end of the stream.
      - 0-3-0-3-1-2-1-2, repeated four times, with mismatch
      - skew_ps
    * - loop
-     - AC, loop broken at the feedback resistor
+     - AC, loop broken at the feedback resistor, converter schematic with the
+       extracted wiring of both loop nets
      - pm_deg
    * - dcop
-     - operating point with both inputs at their common mode
+     - operating point with both inputs at their common mode, on the schematic
+       cells, because the flat extracted core renumbers its devices
      - margin_mv
+   * - lanes (core.toml)
+     - the core alone, 0-3-1-2 repeated six times, driven through 1 kohm
+       with 0.75 V p-p differential about vdd - 0.5 V
+     - edge_ps
    * - pd
-     - pd high until 30 ns, then the clock pattern
+     - pd high until 20 ns, then the clock pattern, 90 ns in all
      - idle_ua, wake_ns
 
 The optical figures are computed by ``python3 -m bedpam.optics`` from the four
 segment voltages. The eye centre is the middle of the sampling phases whose
 vertical opening is within 5% of the widest, with samples grouped by the symbol
 that was sent. The RLM follows IEEE Std 802.3, clause 120D.3.1.2, on the four
-level means there. A symbol counts as an error when its level falls on the
+level means there. Note that the RLM of the whole-circuit benches carries the
+correlation of the 125 MHz ripple on vdrv with the 127-symbol pattern, which
+spans 6.35 ripple periods at 2.5 GBd and 4.96 at 3.2 GBd, so the ripple does
+not average out of the four level means. Without the ripple, prbs and rate32
+both read 0.9993 at tt on the extracted core (``signoff sim
+signoff/bedpam.toml prbs rate32 --corner tt --at ripple=0``). The benches keep
+their ripple. A symbol counts as an error when its level falls on the
 wrong side of a threshold midway between adjacent level means. The swing is
 100 (1 - max abs(V_seg - V_target) / vdrv) over the symbol centres and
 segments, with vdrv taken at the pin at that instant. Rise and fall are the

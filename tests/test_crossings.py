@@ -102,3 +102,11 @@ def test_garbled_sample_values_are_listed(tmp_path):
     _, lines, open_items, _ = crossings.table(config, folder, "a test run")
     assert lines[0][3] == "no value"
     assert "skew_samples at fs_hot" in open_items[0]
+
+
+def test_corner_outside_the_sweep_is_not_run(tmp_path):
+    config, folder = runs(tmp_path, "rlm,sf_cold,0.95,,schematic\nskew,sf_cold,5,ps,schematic\n", SAMPLES)
+    _, lines, open_items, _ = crossings.table(config, folder, "a test run", sweep={"sf_cold"})
+    rows = {cells[0]: cells[1:] for cells in lines}
+    assert rows["fs_hot"] == ["not run", "not run", "31.5 (missed)"]
+    assert open_items == ["skew_samples at fs_hot: 31.5"]
