@@ -149,8 +149,8 @@ bias
   diode, and six PMOS copies source 20 uA into the bias diodes of the two
   receivers and four converters. In power-down a switch cuts the NMOS branch,
   the PMOS gates go to vdd and the outputs are clamped to vss. The iref diode
-  stays on, so the lanes follow their inputs again within 39 ns after pd
-  falls (pd bench, schematic, worst corner in the results below).
+  stays on, so the lanes follow their inputs again within 42 ns after pd
+  falls (pd bench on the extracted core, worst corner in the results below).
 
 Layout
 ------
@@ -186,13 +186,20 @@ matching it against the schematic.
 Results
 -------
 
-The figures below are from one ``signoff run signoff/bedpam.toml`` on the
-schematic netlists, with the kit's junction-area formulas and the wire-load
-estimates of spice/. The rows that the specification asks for on the
-extracted layout are still schematic, because the core is not drawn yet. The
-skew row is evaluated over 30 mismatch samples at tt only. The corner
-fs_low_hot (fs, 1.62 V, 100 C, resistors and capacitors low) is a crossing
-that once missed the saturation margin and is now kept as a corner.
+Every whole-circuit figure below is simulated on the extracted core (Magic,
+capacitance only, parallel fingers merged by bedpam.merge), with the receivers
+and the bias as schematics. The loop bench keeps the converter's schematic and
+adds the extracted wiring of its two loop nets, and the dcop bench probes the
+schematic cells, because capacitance-only extraction cannot move an operating
+point. The per-corner figures come from ``signoff sim signoff/bedpam.toml prbs
+rate32 ripple skew loop dcop pd --samples 0`` at commit 9ceb5d1. The skew with
+samples comes from ``signoff sim signoff/bedpam.toml skew`` at commit e7326f0
+(tt, the locked row) and from ``make crossings`` at commit cd363de (the other
+corners). The locked skew row samples at tt alone, and the project row
+skew_split at the two split corners. Figures in parentheses are recorded but
+judged by no row. fs_low_hot is a crossing that once missed the saturation
+margin, and the two split corners are the splits whose sampled skew is
+largest.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +210,11 @@ that once missed the saturation margin and is now kept as a corner.
      - ss_cold
      - ff_hot
      - fs_low_hot
+     - fs_hot_vdrv_high
+     - sf_cold_vdrv_high
    * - symbol errors, PRBS7 at 2.5 GBd
+     - 0
+     - 0
      - 0
      - 0
      - 0
@@ -211,98 +222,136 @@ that once missed the saturation margin and is now kept as a corner.
      - 0
    * - RLM at 2.5 GBd
      - at least 0.92
-     - 0.986
+     - 0.985
      - 0.974
-     - 0.982
+     - 0.981
      - 0.974
+     - 0.981
+     - 0.981
    * - worst 20-80% rise (ps)
      - at most 120
+     - 39.2
+     - 68.8
+     - 31.6
+     - 44.0
+     - 37.4
      - 37.2
-     - 55.3
-     - 31.1
-     - 41.8
    * - worst 20-80% fall (ps)
      - at most 120
-     - 35.1
-     - 41.5
-     - 34.4
-     - 44.0
-   * - MSB-to-LSB skew (ps)
-     - at most 30
-     - 19.1 (mean + 3 sigma)
-     -
-     -
-     -
+     - 40.4
+     - 48.5
+     - 38.6
+     - 50.6
+     - 58.9
+     - 50.4
    * - edge displacement under ripple (ps p-p)
      - at most 25
-     - 5.6
-     - 12.1
-     - 3.5
-     - 6.5
+     - 3.4
+     - 10.4
+     - 2.0
+     - 3.7
+     - 2.7
+     - 2.7
    * - total power (mW)
      - at most 18 at tt
-     - 11.8
-     -
-     -
-     -
+     - 13.6
+     - 
+     - 
+     - 
+     - 
+     - 
    * - segment swing (%)
      - at least 95
-     - 99.96
-     - 99.92
      - 99.97
-     - 99.95
+     - 99.85
+     - 99.98
+     - 99.89
+     - 99.88
+     - 99.94
    * - feedback-inverter phase margin (deg)
      - at least 45
-     - 68.6
-     - 66.8
-     - 69.9
-     - 76.1
+     - 65.7
+     - 66.6
+     - 67.3
+     - 74.8
+     - 71.6
+     - 65.6
    * - pin amplitude (mV)
      - at least 150
-     - 164.9
-     - 173.5
-     - 155.1
+     - 164.8
+     - 173.3
      - 155.0
+     - 154.8
+     - 167.3
+     - 163.1
    * - saturation margin (mV)
      - at least 50
      - 136.4
-     - 109.1
+     - 109.2
      - 138.4
-     - 84.7
+     - 63.9
+     - 67.6
+     - 182.6
    * - current with pd high (uA)
      - at most 10
-     - 0.002
-     - 0.0004
-     - 0.89
-     - 0.47
+     - 0.00651
+     - 0.00525
+     - 0.589
+     - 0.311
+     - 3.75
+     - 0.00483
    * - wake-up after pd falls (ns)
      - at most 100
+     - 35.8
+     - 41.1
      - 34.9
-     - 38.6
-     - 35.7
-     - 35.0
+     - 39.4
+     - 39.0
+     - 41.8
    * - RLM at 3.2 GBd (stretch)
      - at least 0.90
      - 0.993
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - MSB-to-LSB skew, mean + 3 sigma of 30 samples (ps)
+     - at most 30
+     - 28.5
+     - (39.7)
+     - (40.3)
      -
-     -
-     -
+     - 69.4 (not met)
+     - 68.1 (not met)
+   * - MSB-to-LSB skew without mismatch (ps)
+     - (budget 15)
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+
+The split skew row is not met, after three recorded attempts (doc/failures.rst)
+and stands in signoff/pending. Without mismatch the lane's rise-versus-fall
+difference follows process skew and temperature, and doc/crossings.rst lists
+the crossings where the skew passes 30 ps even with equal supplies (ss at
+1.62 V and 100 C, sf at -40 C, fs at 100 C). The core alone (signoff/core.toml,
+``signoff sim signoff/core.toml lanes`` at commit 9ceb5d1) gives its slowest
+segment edge as 37.2, 56.3 and 35.3 ps at tt, ss_cold and ff_hot, against
+120 ps.
 
 The lengths are fixed at 988 um and 512 um. The RLM margin above the
-specification's 0.92 is therefore 0.054 at 1.62 V (ss_cold), 0.066 at 1.8 V
-(tt) and 0.062 at 1.98 V (ff_hot), from the same run. The prbs, dcop and skew
-benches were also run once at 15 crossings of process, supply, temperature
-and resistor spread (schematic, ``python3 -m bedpam.deck``). The prbs bench
-gave no symbol errors, an RLM of at least 0.974, at least 99.8% swing and at
-least 150.7 mV at the pins, and the dcop bench at least 84 mV of margin. The
-skew without mismatch stays within 16.2 ps except where vdd and vdrv sit at
-opposite ends of their range, where it reaches 46 ps. That case is open and
-listed in signoff/pending.
+specification's 0.92 is therefore 0.054 at 1.62 V (ss_cold and fs_low_hot),
+0.065 at 1.8 V (tt) and 0.061 at 1.98 V (ff_hot), from the same run. Every
+bench was also run once at 23 crossings of process, supply, temperature and
+resistor spread (doc/crossings.rst). Every row held there except the skew.
 
 .. figure:: plots/eye_tt.png
 
-   Optical eye of the PRBS7 run at tt (schematic), made by ``make tran`` and
-   ``python3 -m bedpam.eye``.
+   Optical eye of the PRBS7 run at tt on the extracted core, made by
+   ``make eye VIEW=pex``.
 
 Testbenches
 -----------

@@ -14,9 +14,31 @@ bedpam is a 5 Gb/s PAM-4 transmitter front end on SKY130 for an optical link. Tw
 
 ## Results
 
-RESULTS
+The figures below are the worst over the corners of signoff/bedpam.toml: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 100 C, resistors and capacitors low), fs_low_hot (fs, 1.62 V, 100 C, resistors and capacitors low) and the two worst split crossings, fs_hot_vdrv_high (fs, vdd 1.62 V, vdrv 1.98 V, 100 C) and sf_cold_vdrv_high (sf, vdd 1.62 V, vdrv 1.98 V, -40 C). Every whole-circuit row runs on the extracted core (Magic, capacitance only, parallel fingers merged) with the receivers and bias as schematics. The loop and dcop rows keep the converter on its schematic, because the flat extraction has no hierarchy to probe, and the loop bench adds the extracted wiring of its nets. Runs: A is `signoff sim signoff/bedpam.toml prbs rate32 ripple skew loop dcop pd --samples 0` at commit 9ceb5d1, B is the 30 skew samples of `signoff sim signoff/bedpam.toml skew` at commit e7326f0, C is `make crossings` at commit cd363de, and D is `signoff sim signoff/core.toml lanes` at commit 9ceb5d1. No figure comes from a model, which is not built yet.
 
-signoff/pending lists every row that is not met and every part of the specification that is not built yet, so both runs end `SIGNOFF OPEN`. The model and the PAM-8 variant are not built. With vdd and vdrv at opposite ends of their range, the skew is over its limit at the two split corners, and doc/crossings.rst lists the crossings of process, supply and temperature where the skew without mismatch passes 30 ps.
+| Row | Limit | Result | Worst at | View | Run |
+|---|---|---|---|---|---|
+| symbol errors, PRBS7 at 2.5 GBd | 0 | 0 | every corner | extracted | A |
+| RLM at 2.5 GBd | at least 0.92 | 0.974 | fs_low_hot | extracted | A |
+| segment 20-80% rise | at most 120 ps | 68.8 ps | ss_cold | extracted | A |
+| segment 20-80% fall | at most 120 ps | 58.9 ps | fs_hot_vdrv_high | extracted | A |
+| MSB-to-LSB skew, mean + 3 sigma, 30 samples at tt | at most 30 ps | 28.5 ps | tt | extracted | B |
+| the same at the two split corners (project row) | at most 30 ps | 69.4 ps, not met | fs_hot_vdrv_high | extracted | C |
+| edge displacement under vdrv ripple | at most 25 ps p-p | 10.4 ps | ss_cold | extracted | A |
+| total power at tt | at most 18 mW | 13.6 mW | tt | extracted | A |
+| segment swing | at least 95% | 99.85% | ss_cold | extracted | A |
+| feedback-inverter phase margin | at least 45 deg | 65.6 deg | sf_cold_vdrv_high | schematic converter, extracted wiring | A |
+| pin amplitude (project row) | at least 150 mV | 154.8 mV | fs_low_hot | extracted | A |
+| saturation margin (project row) | at least 50 mV | 63.9 mV | fs_low_hot | schematic | A |
+| current with pd high (project row) | at most 10 uA | 3.75 uA | fs_hot_vdrv_high | extracted | A |
+| wake-up after pd falls (project row) | at most 100 ns | 41.8 ns | sf_cold_vdrv_high | extracted | A |
+| slowest segment edge of the core alone (core.toml) | at most 120 ps | 56.3 ps | ss_cold | extracted | D |
+| RLM at 3.2 GBd (stretch) | at least 0.90 | 0.993 | tt | extracted | A |
+| model agreement, model RLM on PRBS15 | 0.02, 0.92 | not built | | | |
+
+signoff/core.toml also holds the drawn core to zero DRC errors (KLayout deck and Magic's rules) and an LVS match, and its planted layout fault (arm B's converter inputs crossed back) is caught by LVS. The circuit fault of signoff/bedpam.toml (the receiver's load resistors at twice their length) is caught by the saturation margin.
+
+signoff/pending lists every row that is not met and every part of the specification that is not built yet, so `signoff run signoff/bedpam.toml` ends `SIGNOFF OPEN`, and `signoff run signoff/core.toml` ends `SIGNOFF PASS`. The model and the PAM-8 variant are not built. With vdd and vdrv at opposite ends of their range, the skew is over its limit at the two split corners, and doc/crossings.rst lists the crossings of process, supply and temperature where the skew without mismatch passes 30 ps.
 
 ## Setting up
 
