@@ -12,6 +12,8 @@ import re
 import subprocess
 import sys
 
+from bedpam.merge import statements
+
 LANES = ("segdrv_msb", "segdrv_lsb")
 EXTRACTED = pathlib.Path(__file__).resolve().parent.parent / "build" / "extracted" / "core_merged.spice"
 EXTRACTED_LANE = "xconv_a_msb_"
@@ -28,16 +30,6 @@ def setting(name):
     if not value:
         fail(f"environment variable {name} is not set")
     return value
-
-
-def statements(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
 
 
 def subckt(lines, name):
