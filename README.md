@@ -64,7 +64,7 @@ The first runs the whole circuit on a PRBS7 stream at typical (schematic cells) 
 | `make drc`, `make lvs` | those groups of `signoff run signoff/core.toml` |
 | `make pex` | the core's extraction (build/extracted/core.spice) and the same with parallel fingers merged |
 | `make plots` | doc/plots/core.png from the GDS |
-| `make crossings` | every bench at every crossing of benches/crossings.toml, with the skew's samples, written to doc/crossings.rst (about 50 minutes on 8 cores) |
+| `make crossings` | every bench at every crossing of benches/crossings.toml, with the skew's samples, written to doc/crossings.rst (about 35 minutes on 8 cores) |
 | `make test` | pytest |
 | `make signoff` | both sign-off runs |
 | `make model-check` | exits with "not built yet" until the model exists |
