@@ -138,7 +138,8 @@ doc/plots/core.png: build/layout/core.gds layout/plot.py
 
 # every bench once at every crossing of benches/crossings.toml, recorded in doc/crossings.rst;
 # a run that misses or fails goes on, because the table records failures as well
-CROSSINGS = $(shell sed -n 's/^name = "\([a-z_]*\)"$$/\1/p' benches/crossings.toml | head -25)
+CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; \
+    print(*(c["name"] for c in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]))')
 SAMPLED = ss_cold ff_hot $(filter %_vdrv_high %_vdrv_low,$(CROSSINGS))
 SWEEP = $(filter-out ss_cold ff_hot,$(CROSSINGS))
 

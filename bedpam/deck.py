@@ -9,6 +9,7 @@ import sys
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SPREADS = ("nom", "high", "low")
 FAILURE_MARKS = ("Error", "ERROR", "aborted", "Timestep too small", "failed!")
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 # named corners of the limits file, for short command lines
 CORNERS = {
@@ -16,6 +17,39 @@ CORNERS = {
     "ss_cold": dict(process="ss", vdd=1.62, temp=-40, res="high", cap="high"),
     "ff_hot": dict(process="ff", vdd=1.98, temp=100, res="low", cap="low"),
 }
+
+
+class SimulationError(Exception):
+    """A bench that could not run, or whose simulator reported a failure."""
+
+
+def environment_path(name):
+    """A path that signoff hands to a command bench in the environment."""
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"environment variable {name} is not set")
+    return pathlib.Path(value)
+
+
+def prepare(folder):
+    """Run folder with the project's .spiceinit: one thread per ngspice run."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder
+
+
+def simulate(folder, deck, log):
+    """ngspice in batch on a deck in its run folder; returns the log, and any failure raises."""
+    result = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder, capture_output=True, text=True)
+    path = pathlib.Path(folder) / log
+    text = path.read_text(errors="replace") if path.is_file() else ""
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {deck}, see {path}")
+    failures = [line for line in text.splitlines() if any(mark in line for mark in FAILURE_MARKS)]
+    if failures:
+        raise SimulationError(f"ngspice reported a failure on {deck} ({failures[0].strip()}), see {path}")
+    return text
 
 
 def model_lines(process, res="nom", cap="nom", mismatch=False):
@@ -96,9 +130,7 @@ def main(argv=None):
         if getattr(args, key) is not None:
             corner[key] = getattr(args, key)
     params = dict(item.split("=", 1) for item in args.param)
-    folder = pathlib.Path(args.dir)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    folder = prepare(args.dir)
     if args.bench is None:
         path = folder / "header.sp"
         path.write_text("\n".join(header(corner["process"], corner["vdd"], corner["temp"], args.vdrv,
@@ -112,16 +144,12 @@ def main(argv=None):
     if not args.run:
         print(deck)
         return 0
-    result = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=folder)
-    log = (folder / "run.log").read_text(errors="replace")
+    try:
+        log = simulate(folder, "run.sp", "run.log")
+    except SimulationError as error:
+        print(f"deck: {error}", file=sys.stderr)
+        return 1
     sys.stdout.write(log)
-    if result.returncode != 0:
-        print(f"deck: ngspice exited {result.returncode}", file=sys.stderr)
-        return 1
-    failures = [line for line in log.splitlines() if any(mark in line for mark in FAILURE_MARKS)]
-    if failures:
-        print(f"deck: ngspice reported a failure: {failures[0].strip()}", file=sys.stderr)
-        return 1
     return 0
 
 

@@ -2,34 +2,29 @@
 """Phase margin of every resistive-feedback inverter loop in cml2cmos, once per lane kind.
 
 The converter stays schematic here, because the flat extracted core has no
-resistor to break, and the drawn wiring of both loop nets is added from the
-extracted core.
+resistor to break. The drawn wiring of both loop nets and of the converter's
+output is taken from the extracted core.
 """
 
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
+# this checkout's package, not whichever one pip last installed
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from bedpam.deck import SimulationError, environment_path, prepare, simulate
 from bedpam.merge import statements
 
 LANES = ("segdrv_msb", "segdrv_lsb")
 EXTRACTED = pathlib.Path(__file__).resolve().parent.parent / "build" / "extracted" / "core_merged.spice"
 EXTRACTED_LANE = "xconv_a_msb_"
+EXTRACTED_OUT = "cv_a_msb"
 SOURCE_OHMS = 1000
-WIRE_FARADS = 4.5e-15
 
 def fail(message):
     print(f"loop: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"environment variable {name} is not set")
-    return value
 
 
 def subckt(lines, name):
@@ -73,11 +68,10 @@ def load_instance(lines, lane):
 
 
 def wiring(path, nets):
-    """Wiring capacitance of each named converter net in the extracted core, lane A-MSB."""
+    """Wiring capacitance of each converter net, keyed as given, from its lane A-MSB name in the extracted core."""
     if not path.is_file():
         fail(f"no extracted core at {path} (make pex)")
     total = {net: 0.0 for net in nets}
-    found = False
     for line in statements(path.read_text()):
         words = line.split()
         if len(words) < 4 or words[0][0] not in "cC":
@@ -86,12 +80,12 @@ def wiring(path, nets):
             value = float(words[3])
         except ValueError:
             fail(f"unreadable capacitor in {path}: {line}")
-        for net in nets:
-            if EXTRACTED_LANE + net in words[1:3]:
+        for net, extracted in nets.items():
+            if extracted in words[1:3]:
                 total[net] += value
-                found = True
-    if not found:
-        fail(f"no capacitance on {', '.join(EXTRACTED_LANE + net for net in nets)} in {path}")
+    missing = [extracted for net, extracted in nets.items() if total[net] == 0.0]
+    if missing:
+        fail(f"no capacitance on {', '.join(missing)} in {path}")
     return total
 
 
@@ -108,7 +102,7 @@ def deck(header, netlist, cell, lane, loop, loads):
     words[1:3] = [inner, "loop_load"] if words[1] == inner else ["loop_load", inner]
     body[index] = " ".join(words)
     # the drawn core's wiring on both ends of the loop, as grounded capacitors
-    extra = [f"cx_{net} {net} vss {value:.4g}" for net, value in loads.items()]
+    extra = [f"cx_{net} {net} vss {loads[net]:.4g}" for net in (inner, outer)]
     modified = [f".subckt cml2cmos_loop {' '.join(ports)} {outer} loop_load", *body, *extra,
                 ".ends cml2cmos_loop"]
 
@@ -133,7 +127,7 @@ rn cm inn {SOURCE_OHMS}
 ib 0 ibias 20u
 xdut {' '.join(top)} cml2cmos_loop
 {load_instance(lines, lane)}
-cwire out 0 {WIRE_FARADS}
+cwire out 0 {loads['out']:.4g}
 vinj loop_load loop_drive dc 0 ac 0
 iinj 0 loop_load dc 0 ac 0
 .control
@@ -163,13 +157,10 @@ print pm_deg
 def measure(folder, name, lane, text):
     path = folder / f"loop_{name}.sp"
     path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", "-o", f"loop_{name}.log", path.name], cwd=folder,
-                            capture_output=True, text=True)
-    log = (folder / f"loop_{name}.log").read_text(errors="replace") if (folder / f"loop_{name}.log").exists() else ""
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        fail(f"ngspice failed on {path}, see loop_{name}.log")
-    if re.search(r"meas.*failed", log):
-        fail(f"loop gain of cml2cmos with the {lane} load never crosses unity, see loop_{name}.log")
+    try:
+        log = simulate(folder, path.name, f"loop_{name}.log")
+    except SimulationError as error:
+        fail(f"{error}; a failed measure means the loop gain with the {lane} load never crosses unity")
     match = re.search(r"^pm_deg\s*=\s*(\S+)", log, re.MULTILINE)
     if not match:
         fail(f"no phase margin in loop_{name}.log")
@@ -177,9 +168,12 @@ def measure(folder, name, lane, text):
 
 
 def main():
-    netlist = pathlib.Path(setting("SIGNOFF_NETLIST"))
-    header = setting("SIGNOFF_HEADER")
-    folder = pathlib.Path(setting("SIGNOFF_DIR"))
+    try:
+        netlist = environment_path("SIGNOFF_NETLIST")
+        header = environment_path("SIGNOFF_HEADER")
+        folder = environment_path("SIGNOFF_DIR")
+    except SimulationError as error:
+        fail(str(error))
     if not netlist.is_file():
         fail(f"no netlist at {netlist}")
     if not pathlib.Path(header).is_file():
@@ -187,14 +181,14 @@ def main():
     cell = subckt(statements(netlist.read_text()), "cml2cmos")
     if cell is None:
         fail(f"no .subckt cml2cmos in {netlist}")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    prepare(folder)
 
     loops = feedback_resistors(list(cell[1:-1]))
     for lane in LANES:
         for loop in loops:
             name = f"{lane}_{loop[2]}"
-            loads = wiring(EXTRACTED, (loop[1], loop[2]))
+            loads = wiring(EXTRACTED, {loop[1]: EXTRACTED_LANE + loop[1], loop[2]: EXTRACTED_LANE + loop[2],
+                                       "out": EXTRACTED_OUT})
             value = measure(folder, name, lane, deck(header, netlist, cell, lane, loop, loads))
             print(f"pm_deg = {value:.2f}")
     return 0
