@@ -120,9 +120,12 @@ cml2cmos
   node sum. A resistive-feedback inverter (about 4 kohm of res_high_po) holds
   sum near its trip point, and a restoring inverter gives the CMOS output.
   The restoring inverter pairs a low-threshold PMOS with a standard-threshold
-  NMOS, whose different temperature and process drift cancels the drift of
-  the mirror path, so the rise and fall delays stay within about 2 ps of
-  each other at every corner. A larger tail widens that spread. Arm B takes the receiver outputs swapped.
+  NMOS, whose different temperature and process drift offsets the drift of
+  the mirror path. With the feedback inverter's NMOS at 2.5 um, the whole
+  extracted lane's rise and fall delays stay within 10 ps of each other at
+  tt, ss_cold and ff_hot (skew bench without mismatch), but not at the sf and
+  fs crossings or at ss with 100 C (doc/crossings.rst). A larger tail widens
+  that spread. Arm B takes the receiver outputs swapped.
   In power-down the tail stops, a footer cuts the feedback inverter's crowbar
   current, a header cuts the output PMOS, and out is held low. The output PMOS
   and its header sit in an n-well on vdrv, so that a higher vdrv slows the
@@ -189,10 +192,13 @@ Results
 Every whole-circuit figure below is simulated on the extracted core (Magic,
 capacitance only, parallel fingers merged by bedpam.merge), with the receivers
 and the bias as schematics. The loop bench keeps the converter's schematic and
-adds the extracted wiring of its two loop nets, and the dcop bench probes the
+adds the extracted wiring of its two loop nets and output, and the dcop bench probes the
 schematic cells, because capacitance-only extraction cannot move an operating
 point. The per-corner figures come from ``signoff sim signoff/bedpam.toml prbs
-rate32 ripple skew loop dcop pd --samples 0`` at commit 9ceb5d1. The skew with
+rate32 ripple skew loop dcop pd --samples 0`` at commit 9ceb5d1, except the
+phase margins, which come from ``signoff sim signoff/bedpam.toml loop`` at
+commit 08d7998, after the loop bench took the converter output's wiring from
+the extraction. The skew with
 samples comes from ``signoff sim signoff/bedpam.toml skew`` at commit e7326f0
 (tt, the locked row) and from ``make crossings`` at commit cd363de (the other
 corners). The locked skew row samples at tt alone, and the project row
@@ -270,12 +276,12 @@ largest.
      - 99.94
    * - feedback-inverter phase margin (deg)
      - at least 45
-     - 65.7
-     - 66.6
-     - 67.3
-     - 74.8
-     - 71.6
-     - 65.6
+     - 65.4
+     - 64.5
+     - 68.1
+     - 74.5
+     - 72.0
+     - 63.6
    * - pin amplitude (mV)
      - at least 150
      - 164.8
@@ -390,7 +396,7 @@ preamble, which repeats the end of the stream.
      - skew_ps
    * - loop
      - AC, loop broken at the feedback resistor, converter schematic with the
-       extracted wiring of both loop nets
+       extracted wiring of both loop nets and the output
      - pm_deg
    * - dcop
      - operating point with both inputs at their common mode, on the schematic

@@ -41,9 +41,13 @@ not built yet.
        ss_cold, so mean plus 3 sigma reaches 31.5 ps. The lane order
        A-MSB, A-LSB, B-LSB, B-MSB also lengthened the MSB receiver trunk.
      - high
-     - segdrv_lsb is segdrv_msb scaled by 0.58 stage by stage. Lanes are in
-       the order A-MSB, A-LSB, B-MSB, B-LSB with equal receiver trunks.
-     - skew bench, row skew, 30 mismatch samples at every corner
+     - segdrv_lsb is sized to its own load, first at 0.58 of segdrv_msb stage
+       by stage and then resized on the extracted core, whose wiring does not
+       scale with the devices. Lanes are in the order A-MSB, A-LSB, B-MSB,
+       B-LSB with equal receiver trunks.
+     - skew bench, row skew (30 mismatch samples at tt), row skew_split (the
+       two split corners) and the skew without mismatch at every crossing in
+       doc/crossings.rst
    * - R4
      - A configuration of kind models runs no DRC, LVS or extraction, so a
        drawn core with a DRC error or a swapped net could still sign off.
@@ -121,7 +125,7 @@ not built yet.
      - high
      - Both benches stay on the schematic cells, with the reason written
        beside them. The loop bench adds the extracted capacitance of its two
-       nets.
+       loop nets and of the converter's output.
      - benches/loop.py and benches/dcop.py, rows stability and
        saturation_margin
    * - R11

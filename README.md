@@ -14,7 +14,7 @@ bedpam is a 5 Gb/s PAM-4 transmitter front end on SKY130 for an optical link. Tw
 
 ## Results
 
-The figures below are the worst over the corners of signoff/bedpam.toml: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 100 C, resistors and capacitors low), fs_low_hot (fs, 1.62 V, 100 C, resistors and capacitors low) and the two worst split crossings, fs_hot_vdrv_high (fs, vdd 1.62 V, vdrv 1.98 V, 100 C) and sf_cold_vdrv_high (sf, vdd 1.62 V, vdrv 1.98 V, -40 C). Every whole-circuit row runs on the extracted core (Magic, capacitance only, parallel fingers merged) with the receivers and bias as schematics. The loop and dcop rows keep the converter on its schematic, because the flat extraction has no hierarchy to probe, and the loop bench adds the extracted wiring of its nets. Runs: A is `signoff sim signoff/bedpam.toml prbs rate32 ripple skew loop dcop pd --samples 0` at commit 9ceb5d1, B is the 30 skew samples of `signoff sim signoff/bedpam.toml skew` at commit e7326f0, C is `make crossings` at commit cd363de, and D is `signoff sim signoff/core.toml lanes` at commit 9ceb5d1. No figure comes from a model, which is not built yet.
+The figures below are the worst over the corners of signoff/bedpam.toml: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 100 C, resistors and capacitors low), fs_low_hot (fs, 1.62 V, 100 C, resistors and capacitors low) and the two worst split crossings, fs_hot_vdrv_high (fs, vdd 1.62 V, vdrv 1.98 V, 100 C) and sf_cold_vdrv_high (sf, vdd 1.62 V, vdrv 1.98 V, -40 C). Every whole-circuit row runs on the extracted core (Magic, capacitance only, parallel fingers merged) with the receivers and bias as schematics. The loop and dcop rows keep the converter on its schematic, because the flat extraction has no hierarchy to probe, and the loop bench adds the extracted wiring of its nets. Runs: A is `signoff sim signoff/bedpam.toml prbs rate32 ripple skew loop dcop pd --samples 0` at commit 9ceb5d1, B is the 30 skew samples of `signoff sim signoff/bedpam.toml skew` at commit e7326f0, C is `make crossings` at commit cd363de, D is `signoff sim signoff/core.toml lanes` at commit 9ceb5d1, and E is `signoff sim signoff/bedpam.toml loop` at commit 08d7998, after the loop bench took the converter output's wiring from the extraction. No figure comes from a model, which is not built yet.
 
 | Row | Limit | Result | Worst at | View | Run |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The figures below are the worst over the corners of signoff/bedpam.toml: tt (1.8
 | edge displacement under vdrv ripple | at most 25 ps p-p | 10.4 ps | ss_cold | extracted | A |
 | total power at tt | at most 18 mW | 13.6 mW | tt | extracted | A |
 | segment swing | at least 95% | 99.85% | ss_cold | extracted | A |
-| feedback-inverter phase margin | at least 45 deg | 65.6 deg | sf_cold_vdrv_high | schematic converter, extracted wiring | A |
+| feedback-inverter phase margin | at least 45 deg | 63.6 deg | sf_cold_vdrv_high | schematic converter, extracted wiring | E |
 | pin amplitude (project row) | at least 150 mV | 154.8 mV | fs_low_hot | extracted | A |
 | saturation margin (project row) | at least 50 mV | 63.9 mV | fs_low_hot | schematic | A |
 | current with pd high (project row) | at most 10 uA | 3.75 uA | fs_hot_vdrv_high | extracted | A |
