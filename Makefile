@@ -2,11 +2,13 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = cml_rx cml2cmos segdrv_msb segdrv_lsb bias
+CELLS = cml_rx cml2cmos segdrv_msb segdrv_lsb bias segdrv8_msb segdrv8_mid segdrv8_lsb bias8
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 STIMULI = build/stim/prbs7_2g5.inc build/stim/prbs7_3g2.inc build/stim/clock.inc build/stim/skew.inc \
-    build/stim/wake.inc build/stim/lanes.inc
+    build/stim/wake.inc build/stim/lanes.inc build/stim/prbs8_2g5.inc build/stim/wake8.inc \
+    build/stim/prbs15_2g5.inc build/stim/steps.inc
 INSTALLED = build/python.stamp
+OSDI = build/model/rx.osdi build/model/lane.osdi
 
 CORNER ?= tt
 VDD ?= 1.8
@@ -30,9 +32,9 @@ TRAN_NEEDS = netlist
 endif
 
 .PHONY: all netlist stim install tran optics eye test signoff layout lvs-netlist drc lvs pex plots \
-    crossings model-check clean
+    crossings model model-check clean
 
-all: netlist stim layout
+all: netlist stim model layout
 
 install: $(INSTALLED)
 
@@ -57,14 +59,27 @@ stim: $(STIMULI)
 build/stim/prbs7_2g5.inc: bedpam/prbs.py Makefile $(INSTALLED)
 	$(PYTHON) -m bedpam.prbs $@ --order 7 --rate 2.5e9
 
+build/stim/prbs15_2g5.inc: bedpam/prbs.py Makefile $(INSTALLED)
+	$(PYTHON) -m bedpam.prbs $@ --order 15 --rate 2.5e9
+
 build/stim/prbs7_3g2.inc: bedpam/prbs.py Makefile $(INSTALLED)
 	$(PYTHON) -m bedpam.prbs $@ --order 7 --rate 3.2e9
+
+build/stim/prbs8_2g5.inc: bedpam/prbs.py Makefile $(INSTALLED)
+	$(PYTHON) -m bedpam.prbs $@ --bits 3 --order 7 --rate 2.5e9
 
 build/stim/clock.inc: bedpam/prbs.py Makefile $(INSTALLED)
 	$(PYTHON) -m bedpam.prbs $@ --symbols 0,3 --repeat 24
 
 build/stim/wake.inc: bedpam/prbs.py Makefile $(INSTALLED)
 	$(PYTHON) -m bedpam.prbs $@ --symbols 0,3 --repeat 110
+
+build/stim/wake8.inc: bedpam/prbs.py Makefile $(INSTALLED)
+	$(PYTHON) -m bedpam.prbs $@ --bits 3 --symbols 0,7 --repeat 110
+
+# the model's lane characterisation: both bits switching, each symbol held for two unit intervals
+build/stim/steps.inc: bedpam/prbs.py Makefile $(INSTALLED)
+	$(PYTHON) -m bedpam.prbs $@ --symbols 0,0,3,3,0,0,3,3,1,1,2,2,1,1,2,2 --repeat 2
 
 build/stim/skew.inc: bedpam/prbs.py Makefile $(INSTALLED)
 	$(PYTHON) -m bedpam.prbs $@ --symbols 0,3,0,3,1,2,1,2 --repeat 4
@@ -95,7 +110,7 @@ eye: $(INSTALLED)
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist stim pex $(INSTALLED)
+signoff: netlist stim model pex $(INSTALLED)
 	signoff run signoff/bedpam.toml
 	signoff run signoff/core.toml
 
@@ -160,8 +175,19 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-model-check:
-	@echo "model-check: not built yet, the Verilog-A model does not exist"; exit 1
+# the Verilog-A model, compiled by OpenVAF for ngspice
+model: $(OSDI)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
+
+# the model bench at one corner: characterisation, then model and transistors on PRBS7
+model-check: model netlist stim pex $(INSTALLED)
+	@mkdir -p build/model
+	signoff sim signoff/bedpam.toml model --corner $(CORNER) > build/model/check_$(CORNER).log 2>&1 \
+	    || { tail -20 build/model/check_$(CORNER).log; exit 1; }
+	@grep -E 'rlm|row model' build/model/check_$(CORNER).log
 
 clean:
 	rm -rf build out

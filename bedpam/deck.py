@@ -31,11 +31,16 @@ def environment_path(name):
     return pathlib.Path(value)
 
 
-def prepare(folder):
-    """Run folder with the project's .spiceinit: one thread per ngspice run."""
+def prepare(folder, osdi=()):
+    """Run folder with the project's .spiceinit: one thread per ngspice run, and compiled models."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    lines = [SPICEINIT]
+    for path in osdi:
+        if not pathlib.Path(path).is_file():
+            raise SimulationError(f"no compiled model {path} (make model)")
+        lines.append(f"osdi '{pathlib.Path(path).resolve()}'\n")
+    (folder / ".spiceinit").write_text("".join(lines))
     return folder
 
 

@@ -6,9 +6,16 @@ import sys
 import numpy as np
 
 from bedpam.optics import (SEGMENTS, WaveformError, crossings, edge_times, lane_bits, matched_edges,
-                           read_description, read_raw, report)
+                           read_description, read_raw, report, segment_names, symbol_bits)
 
 SETTLE_SYMBOLS = 2
+
+
+def require_pam4(description, figure):
+    width = symbol_bits(description)
+    if width != 2:
+        raise WaveformError(f"the {figure} is taken on PAM-4 runs only, "
+                            f"and this stimulus has {width} bits a symbol")
 
 
 def skew(time, traces, description):
@@ -17,6 +24,7 @@ def skew(time, traces, description):
     Like edges (0 to 3, 3 to 0) and opposite edges (1 to 2, 2 to 1) are kept
     apart, so a rise-versus-fall delay difference shows too.
     """
+    require_pam4(description, "skew")
     symbols = np.asarray(description["symbols"])
     bits = lane_bits(description["symbols"])
     threshold = 0.5 * float(np.median(traces["vdrv_dc"]))
@@ -44,6 +52,7 @@ def displacement(time_on, traces_on, time_off, traces_off, description):
 
     Taken at half the DC rail, per segment and edge direction, the worst kept.
     """
+    require_pam4(description, "ripple displacement")
     bits = lane_bits(description["symbols"])
     worst = None
     for name in SEGMENTS:
@@ -67,6 +76,7 @@ def slowest_edge(time, traces, description):
     Every segment must switch at full swing after the first symbols, and a
     segment with no such edge in either direction fails.
     """
+    require_pam4(description, "slowest edge")
     rail = float(np.median(traces["vdrv_dc"]))
     after = description["start"] + SETTLE_SYMBOLS * description["unit"]
     worst = None
@@ -84,9 +94,10 @@ def power_down(time, traces, description, tolerance=0.05):
 
     The current is averaged over whole ripple periods (125 MHz) before pd falls.
     The chain delay is found from the last symbols, where every lane must follow
-    its input, and the wake time ends at the first symbol centre from which all
-    four segments stay within tolerance of the rail that the symbol asks for.
+    its input, and the wake time ends at the first symbol centre from which
+    every segment stays within tolerance of the rail that the symbol asks for.
     """
+    width = symbol_bits(description)
     unit = description["unit"]
     falls = [t for t, d in zip(*crossings(time, traces["pd"], 0.5 * float(traces["pd"].max())))
              if d < 0]
@@ -102,7 +113,7 @@ def power_down(time, traces, description, tolerance=0.05):
     span = time[window]
     idle = np.trapezoid(current[window], span) / (span[-1] - span[0])
 
-    bits = lane_bits(description["symbols"])
+    bits = lane_bits(description["symbols"], width)
     centres = description["start"] + (np.arange(len(description["symbols"])) + 0.5) * unit
     best = None
     for step in range(4 * 32):
@@ -113,7 +124,7 @@ def power_down(time, traces, description, tolerance=0.05):
             break
         errors = np.zeros(usable.sum())
         rail = np.interp(instants[usable], time, traces["vdrv"])
-        for name in SEGMENTS:
+        for name in segment_names(width):
             value = np.interp(instants[usable], time, traces[name])
             errors = np.maximum(errors, np.abs(value - bits[name][usable] * rail) / rail)
         tail_error = errors[-10:].max()
@@ -148,6 +159,7 @@ def main(argv=None):
     try:
         description = read_description(args.stim)
         if args.command == "pd":
+            names = list(segment_names(symbol_bits(description))) + ["vdrv_dc"]
             time, traces = read_raw(args.raw, names + ["vdrv", "pd", "i(vvdd)", "i(vvdrv)"])
             idle, wake = power_down(time, traces, description)
             figures = {"idle_ua": idle, "wake_ns": wake}

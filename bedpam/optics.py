@@ -1,6 +1,7 @@
 """Optical levels of the segmented push-pull MZM from simulated segment voltages."""
 
 import argparse
+import itertools
 import json
 import math
 import pathlib
@@ -8,15 +9,24 @@ import sys
 
 import numpy as np
 
+from bedpam.prbs import BIT_NAMES
+
 VPIL = 1.5  # V cm
 LENGTHS_UM = (988.0, 512.0)
-SEGMENTS = ("seg_a_msb", "seg_a_lsb", "seg_b_msb", "seg_b_lsb")
 PHASES_PER_UNIT = 64
 SEARCH_UNITS = 4
 
 
 class WaveformError(Exception):
     """A raw file or stimulus description that cannot be used."""
+
+
+def segment_names(width=2):
+    """Segments of arm A then arm B, most significant bit first in each arm."""
+    return tuple(f"seg_{arm}_{bit}" for arm in "ab" for bit in BIT_NAMES[width])
+
+
+SEGMENTS = segment_names(2)
 
 
 # raw files
@@ -66,9 +76,29 @@ def read_description(path):
         description = json.loads(path.read_text())
         for key in ("unit", "start", "preamble", "symbols"):
             description[key]
-    except (OSError, ValueError, KeyError) as error:
+    except (OSError, ValueError, KeyError, TypeError) as error:
         raise WaveformError(f"{path}: not a stimulus description ({error})") from error
+    width = symbol_bits(description)
+    if width not in BIT_NAMES:
+        raise WaveformError(f"{path}: {width!r} bits a symbol is neither PAM-4 nor PAM-8")
+    top = (1 << width) - 1
+    symbols = description["symbols"]
+    if not isinstance(symbols, list) or any(type(symbol) is not int or not 0 <= symbol <= top
+                                            for symbol in symbols):
+        raise WaveformError(f"{path}: {width}-bit symbols must be a list of whole numbers from 0 to {top}")
     return description
+
+
+def symbol_bits(description):
+    """Bits a symbol, two for a description without the key (those written before PAM-8)."""
+    return description.get("bits", 2)
+
+
+def check_lengths(description, lengths_um):
+    width = symbol_bits(description)
+    if len(lengths_um) != width:
+        raise WaveformError(f"the stimulus carries {width} bits a symbol but {len(lengths_um)} segment "
+                            f"lengths were given (--lengths takes one a bit, MSB first)")
 
 
 # optics
@@ -79,10 +109,10 @@ def phase_scale(length_um):
 
 
 def intensity(segments, lengths_um=LENGTHS_UM):
-    """Quadrature-biased intensity of the push-pull MZM, 0 to 1."""
-    msb, lsb = lengths_um
-    dphi = (phase_scale(msb) * (segments["seg_a_msb"] - segments["seg_b_msb"])
-            + phase_scale(lsb) * (segments["seg_a_lsb"] - segments["seg_b_lsb"]))
+    """Quadrature-biased intensity of the push-pull MZM, 0 to 1, lengths most significant first."""
+    dphi = 0.0
+    for bit, length in zip(BIT_NAMES[len(lengths_um)], lengths_um):
+        dphi = dphi + phase_scale(length) * (segments[f"seg_a_{bit}"] - segments[f"seg_b_{bit}"])
     return 0.5 * (1.0 + np.sin(dphi))
 
 
@@ -115,6 +145,19 @@ def rlm(levels):
     return min(3 * es1, 3 * es2, 2 - 3 * es1, 2 - 3 * es2)
 
 
+def step_ratio(levels):
+    """Smallest step between adjacent levels over the mean step.
+
+    Levels that do not rise from first to last read as 0, so that a collapsed
+    or inverted eye fails its row rather than scoring on the size of its steps.
+    """
+    levels = np.asarray(levels, dtype=float)
+    mean_step = (levels[-1] - levels[0]) / (len(levels) - 1)
+    if mean_step < 1e-9:
+        return 0.0
+    return float(np.diff(levels).min() / mean_step)
+
+
 # sampling
 
 def sample(time, values, instants):
@@ -134,20 +177,25 @@ def eye_centre(time, light, description):
     """Delay from the nominal symbol centre to the middle of the widest-open phases.
 
     Samples are grouped by the symbol that was sent, so a stream decoded in the
-    wrong order shows as a closed eye rather than being relabelled. Phases within
-    5% of the best opening count as open, and the middle of that run is taken.
+    wrong order shows as a closed eye rather than being relabelled. The opening
+    of a phase is the smallest of its eyes. Phases within 5% of the best
+    opening count as open, and the middle of that run is taken.
     """
     unit = description["unit"]
     indices, centres = counted(description)
     sent = np.asarray(description["symbols"])[indices]
+    groups = [sent == level for level in range(1 << symbol_bits(description))]
+    missing = [level for level, group in enumerate(groups) if not group.any()]
+    if missing:
+        raise WaveformError(f"the pattern never sends symbol {missing[0]}")
     delays, openings = [], []
     for step in range(SEARCH_UNITS * PHASES_PER_UNIT):
         delay = step * unit / PHASES_PER_UNIT
         if centres[-1] + delay > time[-1]:
             break
         values = np.interp(centres + delay, time, light)
-        openings.append(min(values[sent == level + 1].min() - values[sent == level].max()
-                            for level in range(3)))
+        openings.append(min(values[upper].min() - values[lower].max()
+                            for lower, upper in zip(groups, groups[1:])))
         delays.append(delay)
     if not delays:
         raise WaveformError("the run ends before the first symbol centre")
@@ -164,9 +212,9 @@ def eye_centre(time, light, description):
     return delays[middle], float(openings[middle])
 
 
-def levels_at(values, sent):
+def levels_at(values, sent, count=4):
     means = []
-    for level in range(4):
+    for level in range(count):
         chosen = values[sent == level]
         if chosen.size == 0:
             raise WaveformError(f"the pattern never sends symbol {level}")
@@ -176,11 +224,12 @@ def levels_at(values, sent):
 
 def symbol_errors(values, sent, means):
     """Samples on the wrong side of the thresholds midway between adjacent level means."""
-    thresholds = [0.5 * (means[level] + means[level + 1]) for level in range(3)]
+    top = len(means) - 1
+    thresholds = [0.5 * (means[level] + means[level + 1]) for level in range(top)]
     errors = 0
     for value, level in zip(values, sent):
         low_ok = level == 0 or value > thresholds[level - 1]
-        high_ok = level == 3 or value < thresholds[level]
+        high_ok = level == top or value < thresholds[level]
         errors += not (low_ok and high_ok)
     return errors
 
@@ -212,11 +261,14 @@ def edge_times(time, values, low, high, after):
     return rises, falls
 
 
-def lane_bits(symbols):
+def lane_bits(symbols, width=2):
     """The bit each segment carries: arm B is the complement of arm A."""
     symbols = np.asarray(symbols)
-    msb, lsb = (symbols >> 1) & 1, symbols & 1
-    return {"seg_a_msb": msb, "seg_a_lsb": lsb, "seg_b_msb": 1 - msb, "seg_b_lsb": 1 - lsb}
+    lanes = {}
+    for arm, flip in (("a", 0), ("b", 1)):
+        for shift, bit in zip(range(width - 1, -1, -1), BIT_NAMES[width]):
+            lanes[f"seg_{arm}_{bit}"] = flip ^ ((symbols >> shift) & 1)
+    return lanes
 
 
 def matched_edges(time, values, bits, description, threshold):
@@ -241,29 +293,34 @@ def matched_edges(time, values, bits, description, threshold):
 # the figures of a PRBS run
 
 def analyse(time, traces, description, lengths_um=LENGTHS_UM):
+    check_lengths(description, lengths_um)
+    width = len(lengths_um)
+    names = segment_names(width)
     unit = description["unit"]
     vdrv_dc = float(np.median(traces["vdrv_dc"]))
-    segments = {name: traces[name] for name in SEGMENTS}
+    segments = {name: traces[name] for name in names}
     light = intensity(segments, lengths_um)
     delay, opening = eye_centre(time, light, description)
     indices, centres = counted(description)
     sent = np.asarray(description["symbols"])[indices]
     instants = centres + delay
     values = sample(time, light, instants)
-    means = levels_at(values, sent)
-    figures = {
-        "levels": means,
-        "rlm": rlm(means),
+    means = levels_at(values, sent, 1 << width)
+    figures = {"levels": means}
+    if width == 2:
+        figures["rlm"] = rlm(means)
+    figures.update({
+        "step_ratio": step_ratio(means),
         "symbol_errors": symbol_errors(values, sent, means),
         "eye_opening": opening,
         "eye_delay_ps": delay * 1e12,
-    }
+    })
 
     # swing against the rail the symbol asks for
     rail = sample(time, traces["vdrv"], instants)
-    wanted = lane_bits(sent)
+    wanted = lane_bits(sent, width)
     worst = 0.0
-    for name in SEGMENTS:
+    for name in names:
         error = np.abs(sample(time, segments[name], instants) - wanted[name] * rail) / rail
         worst = max(worst, float(error.max()))
     figures["swing_pct"] = 100.0 * (1.0 - worst)
@@ -271,15 +328,15 @@ def analyse(time, traces, description, lengths_um=LENGTHS_UM):
     # edges at the bumps; a segment with no full-swing edge has no edge time
     after = description["start"] + description["preamble"] * unit
     figures["rise_ps"], figures["fall_ps"] = [], []
-    for name in SEGMENTS:
+    for name in names:
         rises, falls = edge_times(time, segments[name], 0.2 * vdrv_dc, 0.8 * vdrv_dc, after)
         figures["rise_ps"].append(max(rises) * 1e12 if rises else math.nan)
         figures["fall_ps"].append(max(falls) * 1e12 if falls else math.nan)
 
     # skew and edge jitter at half the DC rail, against the nominal boundaries
-    bits = lane_bits(description["symbols"])
+    bits = lane_bits(description["symbols"], width)
     delays = {}
-    for name in SEGMENTS:
+    for name in names:
         try:
             edges = matched_edges(time, segments[name], bits[name], description, 0.5 * vdrv_dc)
         except WaveformError as error:
@@ -290,20 +347,21 @@ def analyse(time, traces, description, lengths_um=LENGTHS_UM):
                                  for index, instant in edges.items() if index >= description["preamble"]])
     if delays:
         figures["skew_ps"] = 1e12 * max(
-            abs(delays[f"seg_{arm}_msb"].mean() - delays[f"seg_{arm}_lsb"].mean()) for arm in "ab")
-        figures["jitter_pp_ps"] = [1e12 * float(np.ptp(delays[name])) for name in SEGMENTS]
+            abs(delays[f"seg_{arm}_{first}"].mean() - delays[f"seg_{arm}_{second}"].mean())
+            for arm in "ab" for first, second in itertools.combinations(BIT_NAMES[width], 2))
+        figures["jitter_pp_ps"] = [1e12 * float(np.ptp(delays[name])) for name in names]
     else:
         figures["skew_ps"] = math.nan
-        figures["jitter_pp_ps"] = [math.nan] * 4
+        figures["jitter_pp_ps"] = [math.nan] * len(names)
 
     # pins and power, where the run saved them
     if "msb_p" in traces:
         pins = counted(description)[1]
         opening_mv = []
-        for bit, pair in ((wanted["seg_a_msb"], ("msb_p", "msb_n")),
-                          (wanted["seg_a_lsb"], ("lsb_p", "lsb_n"))):
-            difference = sample(time, traces[pair[0]] - traces[pair[1]], pins)
-            opening_mv.append(1e3 * (difference[bit == 1].min() - difference[bit == 0].max()))
+        for bit in BIT_NAMES[width]:
+            difference = sample(time, traces[f"{bit}_p"] - traces[f"{bit}_n"], pins)
+            high = wanted[f"seg_a_{bit}"] == 1
+            opening_mv.append(1e3 * (difference[high].min() - difference[~high].max()))
         figures["vin_mv"] = min(opening_mv)
     if "i(vvdd)" in traces:
         window = (time >= after) & (time <= description["start"] + len(description["symbols"]) * unit)
@@ -313,10 +371,11 @@ def analyse(time, traces, description, lengths_um=LENGTHS_UM):
     return figures
 
 
-def traces_for(power=True):
-    names = list(SEGMENTS) + ["vdrv", "vdrv_dc"]
+def traces_for(power=True, width=2):
+    names = list(segment_names(width)) + ["vdrv", "vdrv_dc"]
     if power:
-        names += ["msb_p", "msb_n", "lsb_p", "lsb_n", "vdd_src", "vdrv_src", "i(vvdd)", "i(vvdrv)"]
+        names += [f"{bit}_{side}" for bit in BIT_NAMES[width] for side in "pn"]
+        names += ["vdd_src", "vdrv_src", "i(vvdd)", "i(vvdrv)"]
     return names
 
 
@@ -335,9 +394,9 @@ def parse_lengths(text):
     try:
         values = tuple(float(part) for part in text.split(","))
     except ValueError:
-        raise argparse.ArgumentTypeError(f"lengths are two numbers in um, not {text!r}")
-    if len(values) != 2 or min(values) <= 0:
-        raise argparse.ArgumentTypeError(f"lengths are two positive numbers in um, not {text!r}")
+        raise argparse.ArgumentTypeError(f"lengths are two or three numbers in um, not {text!r}")
+    if len(values) not in BIT_NAMES or min(values) <= 0:
+        raise argparse.ArgumentTypeError(f"lengths are two or three positive numbers in um, not {text!r}")
     return values
 
 
@@ -346,14 +405,15 @@ def main(argv=None):
     parser.add_argument("raw", help="ngspice raw file of a PRBS run")
     parser.add_argument("--stim", help="stimulus description (default: the raw file's name with .json)")
     parser.add_argument("--lengths", type=parse_lengths, default=LENGTHS_UM,
-                        help="MSB,LSB segment lengths in um (default 988,512)")
+                        help="segment lengths in um, MSB first: MSB,LSB or MSB,MID,LSB (default 988,512)")
     parser.add_argument("--only", help="comma-separated figures to print")
     parser.add_argument("--no-power", action="store_true", help="the run saved no pins or supplies")
     args = parser.parse_args(argv)
     stim = args.stim or str(pathlib.Path(args.raw).with_suffix(".json"))
     try:
         description = read_description(stim)
-        time, traces = read_raw(args.raw, traces_for(not args.no_power))
+        check_lengths(description, args.lengths)
+        time, traces = read_raw(args.raw, traces_for(not args.no_power, len(args.lengths)))
         figures = analyse(time, traces, description, args.lengths)
     except WaveformError as error:
         print(f"optics: {error}", file=sys.stderr)

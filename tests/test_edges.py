@@ -66,15 +66,17 @@ def test_ripple_command_fails_on_truncated(tmp_path):
     assert edges.main(["ripple", str(on), str(off), "--stim", str(stim)]) != 0
 
 
-def power_down_run(tmp_path, wake_at, idle_amps):
+def power_down_run(tmp_path, wake_at, idle_amps, width=2, symbols=None, late=None):
     import numpy as np
     from waves import nrz
     unit, start, pd_fall = 400e-12, 2e-9, 30e-9
-    symbols = np.array([0, 3] * 85)
-    raw, stim = prbs_run(tmp_path, symbols, power=False, name="pd")
-    time, traces = optics.read_raw(raw, list(optics.SEGMENTS) + ["vdrv", "vdrv_dc"])
-    for name in optics.SEGMENTS:
-        traces[name] = np.where(time < wake_at, 0.0, traces[name])
+    symbols = np.array([0, 3] * 85 if symbols is None else symbols)
+    late = late or {}
+    names = optics.segment_names(width)
+    raw, stim = prbs_run(tmp_path, symbols, power=False, name="pd", width=width)
+    time, traces = optics.read_raw(raw, list(names) + ["vdrv", "vdrv_dc"])
+    for name in names:
+        traces[name] = np.where(time < late.get(name, wake_at), 0.0, traces[name])
     traces["pd"] = 1.8 - nrz(time, [0, 1], pd_fall - start, start, 0, 100e-12, 100e-12, 0, 1.8)
     supply = np.where(time < pd_fall, -idle_amps, -3e-3)
     traces["i(vvdd)"] = 0.6 * supply
@@ -120,3 +122,72 @@ def test_slowest_edge_of_equal_lanes(tmp_path):
 def test_half_swing_segment_fails_slowest_edge(tmp_path):
     with pytest.raises(optics.WaveformError):
         lanes_of(tmp_path, swings={"seg_b_msb": 0.5})
+
+
+# PAM-8
+
+# every bit of the three has its own sequence
+WAKE8 = [0, 7, 2, 5, 4, 3, 6, 1] * 22
+SEGMENTS8 = optics.segment_names(3)
+
+
+def power_down8(raw):
+    return optics.read_raw(raw, list(SEGMENTS8) + ["vdrv", "vdrv_dc", "pd", "i(vvdd)", "i(vvdrv)"])
+
+
+@pytest.mark.parametrize("wake_at", [36e-9, 52e-9])
+def test_pam8_power_down_known(tmp_path, wake_at):
+    raw, stim = power_down_run(tmp_path, wake_at, 7e-6, width=3, symbols=WAKE8)
+    idle, wake = edges.power_down(*power_down8(raw), optics.read_description(stim))
+    assert idle == pytest.approx(7, rel=1e-3)
+    assert wake_at * 1e9 - 30 < wake < wake_at * 1e9 - 30 + 0.8
+
+
+@pytest.mark.parametrize("late", ["seg_b_mid", "seg_a_lsb", "seg_a_msb"])
+def test_pam8_wake_waits_for_the_last_segment(tmp_path, late):
+    raw, stim = power_down_run(tmp_path, 36e-9, 4e-6, width=3, symbols=WAKE8, late={late: 52e-9})
+    _, wake = edges.power_down(*power_down8(raw), optics.read_description(stim))
+    # a segment held at 0 V already agrees with every 0 its bit asks for, so the last miss can be
+    # up to a symbol before the segment wakes
+    assert 22 - 0.4 < wake < 22 + 0.8
+
+
+def test_pam8_power_down_command(tmp_path, capsys):
+    raw, stim = power_down_run(tmp_path, 44e-9, 9e-6, width=3, symbols=WAKE8)
+    assert edges.main(["pd", str(raw), "--stim", str(stim)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert sorted(printed) == ["idle_ua", "wake_ns"]
+    assert float(printed["idle_ua"]) == pytest.approx(9, rel=1e-3)
+    assert 14 < float(printed["wake_ns"]) < 14.8
+
+
+@pytest.mark.parametrize("stuck", ["seg_b_mid", "seg_a_mid"])
+def test_pam8_segment_that_never_wakes_fails(tmp_path, stuck, capsys):
+    raw, stim = power_down_run(tmp_path, 36e-9, 4e-6, width=3, symbols=WAKE8, late={stuck: 1.0})
+    assert edges.main(["pd", str(raw), "--stim", str(stim)]) == 1
+    assert "edges:" in capsys.readouterr().err
+
+
+def test_pam8_lane_following_another_bit_fails(tmp_path):
+    # the mid segments carry the lsb bit: they switch at full swing but not as asked
+    raw, stim = prbs_run(tmp_path, WAKE8, power=False, width=3, swap_lanes=("mid", "lsb"), name="swap")
+    time, traces = optics.read_raw(raw, list(SEGMENTS8) + ["vdrv", "vdrv_dc"])
+    good, _ = power_down_run(tmp_path, 36e-9, 4e-6, width=3, symbols=WAKE8)
+    _, pd_traces = power_down8(good)
+    for name in ("seg_a_mid", "seg_b_mid"):
+        pd_traces[name] = traces[name]
+    with pytest.raises(optics.WaveformError):
+        edges.power_down(time, pd_traces, optics.read_description(stim))
+
+
+@pytest.mark.parametrize("command", ["skew", "lanes"])
+def test_other_edge_figures_refuse_pam8(tmp_path, command, capsys):
+    raw, stim = prbs_run(tmp_path, [0, 7, 2, 5] * 4, power=False, width=3)
+    assert edges.main([command, str(raw), "--stim", str(stim)]) == 1
+    assert "PAM-4 runs only" in capsys.readouterr().err
+
+
+def test_ripple_refuses_pam8(tmp_path, capsys):
+    raw, stim = prbs_run(tmp_path, [0, 7] * 24, power=False, width=3)
+    assert edges.main(["ripple", str(raw), str(raw), "--stim", str(stim)]) == 1
+    assert "PAM-4 runs only" in capsys.readouterr().err
