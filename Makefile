@@ -60,7 +60,7 @@ build/stim/prbs7_2g5.inc: bedpam/prbs.py Makefile $(INSTALLED)
 	$(PYTHON) -m bedpam.prbs $@ --order 7 --rate 2.5e9
 
 build/stim/prbs15_2g5.inc: bedpam/prbs.py Makefile $(INSTALLED)
-	$(PYTHON) -m bedpam.prbs $@ --order 15 --rate 2.5e9
+	$(PYTHON) -m bedpam.prbs $@ --order 15 --rate 2.5e9 --table
 
 build/stim/prbs7_3g2.inc: bedpam/prbs.py Makefile $(INSTALLED)
 	$(PYTHON) -m bedpam.prbs $@ --order 7 --rate 3.2e9
@@ -146,7 +146,20 @@ build/extracted/core.spice: build/layout/core.gds build/lvs/core.spice
 build/extracted/core_merged.spice: build/extracted/core.spice bedpam/merge.py $(INSTALLED)
 	$(PYTHON) -m bedpam.merge $< -o $@
 
-plots: doc/plots/core.png
+# the datasheet's plots and RLM table: every corner of benches/supply.toml on the extracted core, and
+# the model's PRBS15 eye at tt; a missed limit still gives plots, and bedpam.plots fails on a run
+# that left no values
+SUPPLY_CORNERS = $(shell $(PYTHON) -c 'import tomllib; \
+    print(*(c["name"] for c in tomllib.load(open("benches/supply.toml", "rb"))["corner"]), sep=",")')
+
+plots: doc/plots/core.png netlist stim model pex $(INSTALLED)
+	@mkdir -p build/plots
+	-signoff sim benches/supply.toml prbs --samples 0 -j $(JOBS) --corner $(SUPPLY_CORNERS) \
+	    --out build/plots/supply > build/plots/supply.log 2>&1
+	-signoff sim signoff/bedpam.toml model15 --corner tt --out build/plots/model15 \
+	    > build/plots/model15.log 2>&1
+	$(PYTHON) -m bedpam.plots benches/supply.toml build/plots --stim build/stim/prbs7_2g5.json \
+	    --plots doc/plots --table doc/rlm_supply.rst --commit $$(git rev-parse --short HEAD)
 
 doc/plots/core.png: build/layout/core.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@

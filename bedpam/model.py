@@ -170,15 +170,31 @@ def transistor_deck(title, header, netlist, stimulus, body):
     ]) + "\n"
 
 
-def model_deck(title, header, parameters, stimulus, body):
-    """The same fixture around the Verilog-A model."""
+def table_source(stimulus):
+    """File-source lines that play a stimulus's table in place of its PWL include."""
+    stimulus = pathlib.Path(stimulus)
+    description = read_description(stimulus.with_suffix(".json"))
+    table = stimulus.with_suffix(".txt")
+    nodes = description.get("table_nodes")
+    if not nodes or not table.is_file():
+        raise SimulationError(f"{stimulus} has no file-source table (bedpam.prbs --table)")
+    zeros = " ".join("0" for _ in nodes)
+    ones = " ".join("1" for _ in nodes)
+    return [f"a_pins %v([{' '.join(nodes)}]) pins_table",
+            f'.model pins_table filesource (file="{table}" amploffset=[{zeros}] amplscale=[{ones}] '
+            "timeoffset=0 timescale=1 timerelative=false amplstep=false)"]
+
+
+def model_deck(title, header, parameters, stimulus, body, table=False):
+    """The same fixture around the Verilog-A model, with the stimulus as PWL sources or a table."""
+    source = table_source(stimulus) if table else [f".include {stimulus}"]
     return "\n".join([
         title,
         f".include {header}",
         f".include {parameters}",
         f".include {ROOT / 'spice' / 'bedpam_model.spice'}",
         f".include {ROOT / 'benches' / 'fixture.spice'}",
-        *([f".include {stimulus}"] if stimulus else []),
+        *source,
         body,
         ".end",
     ]) + "\n"
@@ -240,7 +256,7 @@ def step_body(stop, ripple=False, step="2p"):
     return "\n".join([
         f".param ripple={0.1 if ripple else 0}",
         ".save " + " ".join(saves),
-        f".tran {step} {stop:.4g}",
+        f".tran {step} {stop:.9g}",
         ".control", "run", "write steps.raw", ".endc",
     ])
 
@@ -250,7 +266,7 @@ def prbs_body(raw, stop, step="2p", maximum=None):
     limit = f" 0 {maximum}" if maximum else ""
     return "\n".join([
         ".save " + " ".join(saves),
-        f".tran {step} {stop:.4g}{limit}",
+        f".tran {step} {stop:.9g}{limit}",
         ".control", "run", f"write {raw}", "rusage time", ".endc",
     ])
 

@@ -33,7 +33,7 @@ def main():
         model, cpu = prbs_run(
             folder / "model",
             model_deck("model15 bench: Verilog-A model on PRBS15", header, parameters, STREAM,
-                       prbs_body("prbs15.raw", stop, step=LONG_STEP)),
+                       prbs_body("prbs15.raw", stop, step=LONG_STEP), table=True),
             "prbs15.raw", description)
         plot(folder / "model" / "prbs15.raw", STREAM.with_suffix(".json"), folder / "eye_prbs15.png",
              title=f"model, PRBS15, {os.environ.get('SIGNOFF_CORNER', '')}")

@@ -207,3 +207,78 @@ at 100 C (about 0.1 uA per device), the wake-up at seven splits (at most
 0.974). It did not check the extracted view, the skew samples at the other
 eight splits, vdrv left floating, or the n-well's resistance under switching
 current.
+
+PAM-8 variant
+-------------
+
+The plan of the PAM-8 variant was given, with the specification, to a
+reviewer that had no part in it. It read the plan and the landed PAM-4
+netlists and simulated lane benches of the scaled drivers at ss_cold,
+fs_low_hot, ff_hot and both supply splits at ss and -40 C, a nine-output bias
+with pd high at ff and 100 C, and a 120 ns wake-up at ss_cold, all on the
+schematic. The optics, the pattern coverage and the CPU estimate were worked
+in Python and by hand. The plan was fixed before the variant was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Scaling each driver by its segment load alone leaves out the 30 fF
+       output wire, so the 223 um driver carries 24% more load per unit of
+       drive than the MSB driver. At ss_cold its rise is 61.2 ps and it
+       switches 16.7 ps after the 849 um lane.
+     - medium
+     - The drivers are scaled by segment load plus wire over 257.6 fF
+       (0.892, 0.565, 0.406), which gave 52 ps rises and 6.6 ps between the
+       lanes in the reviewer's run.
+     - rows pam8_rise and pam8_fall, every corner
+   * - P2
+     - A stop at 56 ns leaves the last symbols' eye centres (up to 0.8 ns
+       after their start at ss_cold) outside the run.
+     - medium
+     - The run stops at 57.5 ns, and the optics searches 0 to 4 unit
+       intervals of latency.
+     - prbs8 bench
+   * - P3
+     - The step-ratio budget leaves out the ripple and swing errors. Ripple
+       alone moves the ideal 0.957 to between 0.917 and 0.965 with the
+       pattern's phase, and an MSB swing 2% short gives 0.891.
+     - low
+     - Budget 0.04 for ripple and every lane at full swing, lengths passed
+       as exact integers.
+     - row pam8_step_ratio, an optics test with a 1% short swing
+   * - P4
+     - Plain scaling puts fingers under the kit's 0.42 um minimum width
+       (0.34 um in the 223 um driver's first NMOS).
+     - low
+     - Finger counts chosen so every finger is at least 0.42 um wide.
+     - the netlists of segdrv8_msb, segdrv8_mid, segdrv8_lsb
+   * - P5
+     - bias8 is a new cell whose mirror gate drives ten devices, yet the
+       plan gave the variant no power-down or pin rows.
+     - low
+     - Rows on the variant's idle current, wake-up and pin amplitude at
+       every corner.
+     - rows pam8_pd_current, pam8_pd_wake, pam8_vin
+   * - P6
+     - Rise and fall delays of every lane part by 34.5 to 44.8 ps at fs,
+       1.62 V, 100 C, so a 4-to-3 change briefly dips to level 0.
+     - low
+     - No circuit fix. The segments settle by the eye centre, and the
+       optics prints the variant's lane skew beside its rows.
+     - prbs8.skew_ps, printed without a row
+
+Checked by the reviewer and found to hold: the lengths and their step ratio
+(0.957 from 1.62 to 1.98 V), the loads and scale factors, the three-bit Gray
+coding and its complement on arm B, the pattern coverage (every symbol 15 or
+16 times, all 64 changes), settling to within 0.06% of the rail by the eye
+centre, the receiver headroom, the bias currents, and the CPU time (about
+99 s a corner). Not checked: saturation margins, the feedback loop's
+stability, mismatch, the sf corners, power, and the ripple's edge
+displacement.

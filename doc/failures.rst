@@ -6,8 +6,8 @@ figures come from simulations with the kit's models: the block's own bench
 driven and loaded as in the lane where the entry sits under a block, and the
 whole-circuit bench it names under Whole circuit. They are from the schematic
 netlists unless the entry names the extracted core (Magic's capacitance-only
-extraction of layout/core.tcl, parallel fingers merged). None comes from a
-model.
+extraction of layout/core.tcl, parallel fingers merged). Entries under Model
+compare the Verilog-A model with the transistors, on the bench they name.
 
 cml_rx
 ------
@@ -261,3 +261,35 @@ Saturation margin after the converter retune
   The 2.5 um feedback NMOS raises the trip point of node sum, which brings
   the mirror's output device closer to triode. The dcop bench reads 63.9 mV
   at fs_low_hot (84.7 mV before), still above the 50 mV row.
+
+Model
+-----
+
+Delay line too short for the lane
+  The lane's delay from receiver output to segment is about 490 ps at tt,
+  longer than the 400 ps unit interval. A line of three plain RC sections
+  stretched to that delay smeared a one-symbol pulse below its threshold, and
+  the calibration lost lane edges within two passes. Three limiting sections
+  failed the same way. Fix: six sections, each limiting its input as an
+  inverter does (tanh with a gain of 3), so a one-symbol pulse arrives whole.
+
+Calibration lost edges with a receiver offset
+  With one receiver load resistor 1.6 times too long (0.2 V output offset), the
+  characterisation's pattern, which switched both bits every symbol, lost lane
+  pulses in the transistor run and the lane fit stopped. Fix: the pattern
+  holds each symbol for two unit intervals, and the lanes are fitted by order
+  from the settled start of the run.
+
+PRBS15 stimulus corners merged
+  The first PRBS15 run warned of non-increasing PWL time points. Cause: the
+  stimulus wrote times with six significant digits, which at 13 us is a
+  10 ps grid, coarser than the 58 ps ramps. Fix: ten significant digits.
+
+PRBS15 run costs more than a transistor PRBS7 run
+  The model alone on PRBS15 (13.1 us) takes longer than the transistors on
+  PRBS7 (57.5 ns), against the plan's aim of no more. Cause: the input PWL
+  corners and the six staggered sections keep ngspice near 20 ps steps with
+  about four Newton iterations each, and a larger maximum step, looser
+  tolerances, a file source or three sections cut the step count by no more
+  than 5%. Not fixed. The CI time stays within its bound.
+

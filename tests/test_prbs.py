@@ -177,3 +177,22 @@ def test_command_symbol_range_follows_bits(tmp_path):
         prbs.main([str(output), "--symbols", "0,4"])
     with pytest.raises(SystemExit):
         prbs.main([str(output), "--bits", "4"])
+
+
+def test_table_holds_every_corner_of_every_pin(tmp_path):
+    from bedpam.prbs import write_table
+    pins = {"src_a": [(0.0, 1.0), (2e-9, 1.0), (3e-9, 2.0)],
+            "src_b": [(0.0, 0.5), (1e-9, 0.5), (4e-9, 0.2)]}
+    path = tmp_path / "table.txt"
+    write_table(path, pins, 6e-9)
+    rows = [[float(word) for word in line.split()] for line in path.read_text().splitlines()]
+    assert [row[0] for row in rows] == [0.0, 1e-9, 2e-9, 3e-9, 4e-9, 6e-9]
+    assert [row[1] for row in rows] == [1.0, 1.0, 1.0, 2.0, 2.0, 2.0]
+    assert [row[2] for row in rows] == pytest.approx([0.5, 0.5, 0.4, 0.3, 0.2, 0.2])
+
+
+def test_table_is_written_on_request(tmp_path):
+    description = prbs.write_stimulus(tmp_path / "stream.inc", symbols=[0, 3, 1, 2], table=True)
+    assert description["table_nodes"] == ["src_msb_p", "src_msb_n", "src_lsb_p", "src_lsb_n"]
+    assert (tmp_path / "stream.txt").is_file()
+    assert "table_nodes" not in prbs.write_stimulus(tmp_path / "plain.inc", symbols=[0, 3])
