@@ -152,14 +152,18 @@ build/extracted/core_merged.spice: build/extracted/core.spice bedpam/merge.py $(
 SUPPLY_CORNERS = $(shell $(PYTHON) -c 'import tomllib; \
     print(*(c["name"] for c in tomllib.load(open("benches/supply.toml", "rb"))["corner"]), sep=",")')
 
+# the old runs are removed first, so that a run that never starts leaves no values behind, and
+# the commit is taken before the runs, because another may land while they go
 plots: doc/plots/core.png netlist stim model pex $(INSTALLED)
+	rm -rf build/plots/supply build/plots/model15
 	@mkdir -p build/plots
+	git rev-parse --short HEAD > build/plots/commit
 	-signoff sim benches/supply.toml prbs --samples 0 -j $(JOBS) --corner $(SUPPLY_CORNERS) \
 	    --out build/plots/supply > build/plots/supply.log 2>&1
 	-signoff sim signoff/bedpam.toml model15 --corner tt --out build/plots/model15 \
 	    > build/plots/model15.log 2>&1
 	$(PYTHON) -m bedpam.plots benches/supply.toml build/plots --stim build/stim/prbs7_2g5.json \
-	    --plots doc/plots --table doc/rlm_supply.rst --commit $$(git rev-parse --short HEAD)
+	    --plots doc/plots --table doc/rlm_supply.rst --commit $$(cat build/plots/commit)
 
 doc/plots/core.png: build/layout/core.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@

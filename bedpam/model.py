@@ -16,6 +16,10 @@ BITS = ("msb", "lsb")
 LANES = ("a_msb", "a_lsb", "b_msb", "b_lsb")
 SWEEP_VOLTS = 0.5
 FINE_VOLTS = 0.01
+
+# points each side of a sweep's centre; at sf, -40 C with vdrv above vdd every DC point
+# needs gmin stepping (about 0.4 s of CPU), so the sweeps stay short
+SWEEP_POINTS = 20
 CALIBRATION_PASSES = 10
 SETTLE_SYMBOLS = 2
 REFERENCE_AMPS = 50e-6
@@ -216,7 +220,7 @@ def static_body():
     saves += [f"v(xdut.rx_{bit}_{side})" for bit in BITS for side in "pn"]
     saves += [f"v({name})" for name in SEGMENTS]
     lines.append(".save " + " ".join(saves))
-    step = SWEEP_VOLTS / 100
+    step = SWEEP_VOLTS / SWEEP_POINTS
     lines.append(".control")
     for bit in BITS:
         # the lanes switch within a few millivolts, so a fine sweep is centred where the
@@ -228,7 +232,7 @@ def static_body():
             f"set zero_{bit}_volts = $&zero_{bit}",
             f"let fine_start = zero_{bit} - {FINE_VOLTS}",
             f"let fine_stop = zero_{bit} + {FINE_VOLTS}",
-            f"dc vsrc_{bit}_p $&fine_start $&fine_stop {FINE_VOLTS / 100}",
+            f"dc vsrc_{bit}_p $&fine_start $&fine_stop {FINE_VOLTS / SWEEP_POINTS}",
             f"wrdata fine_{bit}.txt " + " ".join(saves),
         ]
     lines += [

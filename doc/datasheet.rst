@@ -186,6 +186,70 @@ matching it against the schematic.
 
    The drawn core (layout/core.tcl, rendered by ``make plots``).
 
+Model
+-----
+
+The behavioural model is Verilog-A written as equations, with no events, in
+model/rx.va and model/lane.va. OpenVAF compiles both for ngspice
+(``make model``, build/model/), and the configuration loads them through its
+spice.osdi key. spice/bedpam_model.spice has the ports of bedpam, with two
+receivers and four lanes, arm B taking its receiver's outputs swapped. Any
+whole-circuit bench can include it in place of spice/bedpam.spice.
+
+bedpam_rx
+  Two resistors of r_term into a centre tap decoupled by 1.8 pF terminate the
+  pins. The output difference is limit tanh(gain vin / limit) + offset through
+  one pole, and both outputs sit about vdd - drop.
+
+bedpam_lane
+  The input difference, less the lane's offset, is limited by tanh with a
+  scale of vlin. A line of six sections follows, each a time constant tau
+  that limits its input with tanh(3 x), as an inverter stage does, so a line
+  long enough for the lane's 490 ps carries a one-symbol pulse whole. The
+  line's output gates a pull-up of i_up tanh((vdrv - out) / 0.3 V) and a
+  pull-down of i_down tanh(out / 0.3 V), which charge the segment load of the
+  fixture outside the module. The gate's threshold sits at shift, which
+  parts the rise and fall delays, and pd high turns the pull-up off. Because
+  the segment is pulled to vdrv itself, the ripple reaches it as in the
+  transistors.
+
+The parameters come from runs of the transistors at the corner under test,
+made inside each model bench by bedpam.model through the netlist that signoff
+gives (cml_rx and bias on the schematic, the extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Run
+   * - gain, limit, offset, drop, r_term of each receiver
+     - DC sweep of each bit's differential pin drive, 5 mV steps to 0.5 V
+       open circuit, on the whole circuit
+   * - pole of each receiver
+     - AC run at the drive where the receiver's output difference crosses
+       zero
+   * - offset and vlin of each lane
+     - fine DC sweep (0.5 mV steps) about that crossing, the lane's 50%
+       point and its 10 to 90% span
+   * - tau, shift, i_up, i_down of each lane
+     - transient of the whole circuit without ripple, both bits switching
+       with each symbol held for two unit intervals. Each lane's rise and
+       fall delays from its input's zero crossing to its segment's half rail,
+       and its mean 20-80% edges, are the targets. The model runs the same
+       pattern, and the four parameters are moved until every delay is
+       within 0.5 ps and every edge within 1% (at most ten passes)
+
+At tt the receivers come out with a gain of 4.29, a limit of 0.97 V and a
+pole of 1.36 GHz, and the lanes with tau of 103 ps, i_up of 8.7 mA (MSB) and
+5.1 mA (LSB). The model writes no file that another bench reads. The model
+bench runs the model and the transistors on the same PRBS7 stream with the
+fixture's ripple, loads and sources, and prints both RLMs, their difference
+and the ratio of the two runs' analysis times. The model15 bench repeats the
+characterisation and runs the model alone on PRBS15 (32,767 symbols after the
+8-symbol preamble, 13.1 us), with the stream played by a file source because
+ngspice looks up a PWL source from its first point at every step.
+``make model-check`` runs the model bench at one corner (CORNER, default tt).
+
 Results
 -------
 
