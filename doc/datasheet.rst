@@ -223,8 +223,8 @@ gives (cml_rx and bias on the schematic, the extracted core):
    * - Parameters
      - Run
    * - gain, limit, offset, drop, r_term of each receiver
-     - DC sweep of each bit's differential pin drive, 5 mV steps to 0.5 V
-       open circuit, on the whole circuit
+     - DC sweep of each bit's differential pin drive to 0.5 V open circuit
+       in 25 mV steps, on the whole circuit
    * - pole of each receiver
      - AC run at the drive where the receiver's output difference crosses
        zero
@@ -412,16 +412,37 @@ the crossings where the skew passes 30 ps even with equal supplies (ss at
 segment edge as 37.2, 56.3 and 35.3 ps at tt, ss_cold and ff_hot, against
 120 ps.
 
-The lengths are fixed at 988 um and 512 um. The RLM margin above the
-specification's 0.92 is therefore 0.054 at 1.62 V (ss_cold and fs_low_hot),
-0.065 at 1.8 V (tt) and 0.061 at 1.98 V (ff_hot), from the same run. Every
-bench was also run once at 23 crossings of process, supply, temperature and
-resistor spread (doc/crossings.rst). Every row held there except the skew.
+Every bench was also run once at 23 crossings of process, supply,
+temperature and resistor spread (doc/crossings.rst). Every row held there
+except the skew.
 
 .. figure:: plots/eye_tt.png
 
-   Optical eye of the PRBS7 run at tt on the extracted core, made by
-   ``make eye VIEW=pex``.
+   Optical eye of the PRBS7 run at tt (tt_1v8 of ``make plots``), extracted
+   core.
+
+.. figure:: plots/eye_ss_cold.png
+
+   The same at ss_cold, the slowest corner.
+
+.. figure:: plots/edges.png
+
+   The four segment voltages over eight symbols of the same tt run, with the
+   symbol sent above each unit interval.
+
+RLM margin over supply
+~~~~~~~~~~~~~~~~~~~~~~
+
+The lengths are fixed at 988 um and 512 um for every supply. The RLM then
+depends on the supply, through the sine's compression and the ripple, and
+hardly on the process.
+
+.. include:: rlm_supply.rst
+
+.. figure:: plots/rlm_supply.png
+
+   RLM against supply at each process corner, 27 C, extracted core
+   (``make plots``).
 
 Testbenches
 -----------

@@ -1,6 +1,8 @@
 # bedpam
 
-bedpam is a 5 Gb/s PAM-4 transmitter front end on SKY130 for an optical link. Two CML bit streams, MSB and LSB, become four rail-to-rail segment voltages that drive a push-pull segmented Mach-Zehnder modulator. The modulator is the DAC: each arm carries an MSB segment of 988 um and an LSB segment of 512 um, each segment is a lumped load driven by its own CMOS inverter chain, and the ratio of the lengths sets the four optical levels. The IP runs at 1.8 V and 2.5 GBd with 1.8 V devices only. The four lanes (converters and segment drivers) are drawn as one core in Magic, and every whole-circuit figure below is simulated on that core's extraction.
+bedpam is a 5 Gb/s PAM-4 transmitter front end on SKY130 for an optical link. Two CML bit streams, MSB and LSB, become four rail-to-rail segment voltages that drive a push-pull segmented Mach-Zehnder modulator. The modulator is the DAC: each arm carries an MSB segment of 988 um and an LSB segment of 512 um, each segment is a lumped load driven by its own CMOS inverter chain, and the ratio of the lengths sets the four optical levels. The IP runs at 1.8 V and 2.5 GBd with 1.8 V devices only. The four lanes (converters and segment drivers) are drawn as one core in Magic, and every whole-circuit figure below is simulated on that core's extraction. A Verilog-A model, whose parameters come from runs of the transistors at each corner, carries the long PRBS15 patterns, and a PAM-8 variant adds a third bit with a third segment on each arm.
+
+The IP holds no logic. The PRBS source, the Gray coding and the decoding into binary-weighted bits belong to the testbench (bedpam.prbs, in Python), so there is no logic bench and no OpenROAD flow.
 
 ```
  msb_p/n ─►[cml_rx]─┬─►[cml2cmos]──►[segdrv_msb]──► seg_a_msb   arm A
@@ -42,7 +44,7 @@ signoff/pending lists every row that is not met and every part of the specificat
 
 ## Setting up
 
-The flow needs ngspice 45, xschem, Magic, netgen, KLayout (with its Python module under `$PYTHON_EXE` for the layout plot), Python 3.11 or newer, the SKY130 kit under `$PDK_ROOT`, and the project's sign-off command `signoff`, whose last line is the verdict. Only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed stands in signoff/pending. On a fresh machine:
+The flow needs ngspice 45, xschem, Magic, netgen, KLayout (with its Python module under `$PYTHON_EXE` for the layout plot), OpenVAF for the Verilog-A model, Python 3.11 or newer, the SKY130 kit under `$PDK_ROOT`, and the project's sign-off command `signoff`, whose last line is the verdict. Only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed stands in signoff/pending. On a fresh machine:
 
 ```
 make tran optics
@@ -63,14 +65,15 @@ The first runs the whole circuit on a PRBS7 stream at typical (schematic cells) 
 | `make layout` | the drawn core, build/layout/core.gds, from layout/core.tcl |
 | `make drc`, `make lvs` | those groups of `signoff run signoff/core.toml` |
 | `make pex` | the core's extraction (build/extracted/core.spice) and the same with parallel fingers merged |
-| `make plots` | doc/plots/core.png from the GDS |
+| `make model` | the Verilog-A model compiled by OpenVAF into build/model |
+| `make model-check CORNER=tt` | the model bench at one corner: characterisation, then model and transistors on PRBS7, printing both RLMs and their difference |
+| `make plots` | the datasheet's plots in doc/plots and its RLM table doc/rlm_supply.rst, from runs of the extracted core at 15 process and supply corners and ss_cold, and of the model on PRBS15 (about 10 minutes on 8 cores) |
 | `make crossings` | every bench at every crossing of benches/crossings.toml, with the skew's samples, written to doc/crossings.rst (about 35 minutes on 8 cores) |
 | `make test` | pytest |
 | `make signoff` | both sign-off runs |
-| `make model-check` | exits with "not built yet" until the model exists |
 
 The schematic view of `make tran` leaves out the core's wiring, which the extraction supplies. The LSB lanes are sized against the extracted wiring, so on the schematic the MSB and LSB lanes part by about 16 ps (`make tran optics` at tt, skew_ps).
 
 ## Documents
 
-doc/datasheet.rst describes the design, its ports, operating conditions, layout and results. doc/crossings.rst records every bench at every crossing. doc/design_review.rst keeps the findings of the plan's reviews and the test that covers each. doc/failures.rst notes every design failure met, with its cause and fix.
+doc/datasheet.rst describes the design, its ports, operating conditions, layout, model, PAM-8 variant and results, and includes doc/rlm_supply.rst, which `make plots` generates. doc/crossings.rst records every bench at every crossing. doc/design_review.rst keeps the findings of the plan's reviews and the test that covers each. doc/failures.rst notes every design failure met, with its cause and fix.
