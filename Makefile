@@ -177,7 +177,7 @@ SWEEP = $(filter-out ss_cold ff_hot,$(CROSSINGS))
 
 crossings: netlist stim pex $(INSTALLED)
 	@mkdir -p build/crossings
-	-signoff sim benches/crossings.toml prbs ripple skew loop dcop pd --samples 0 -j $(JOBS) \
+	-signoff sim benches/crossings.toml prbs ripple skew loop dcop pd prbs8 pd8 --samples 0 -j $(JOBS) \
 	    --corner $(subst $(space),$(comma),$(strip $(SWEEP))) --out build/crossings/all \
 	    > build/crossings/all.log 2>&1
 	for corner in $(SAMPLED); do \

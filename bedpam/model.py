@@ -345,7 +345,8 @@ def characterise_static(folder, header, netlist):
     return receivers, transfers, float(np.median(first["v(iref)"]))
 
 
-def lane_timings(raw, description):
+def lane_timings(raw, description, log=print):
+    """Each lane's timing, or None for a lane that does not follow its input in this run."""
     time, traces = read_raw(raw, list(SEGMENTS) + ["vdrv_dc"] + [f"xdut.rx_{bit}_{side}" for bit in BITS
                                                                  for side in "pn"])
     rail = float(np.median(traces["vdrv_dc"]))
@@ -354,7 +355,11 @@ def lane_timings(raw, description):
     for lane in LANES:
         positive, negative = lane_input(lane)
         drive = traces[f"xdut.{positive}"] - traces[f"xdut.{negative}"]
-        timings[lane] = lane_timing(time, drive, traces[f"seg_{lane}"], rail, start, description["unit"])
+        try:
+            timings[lane] = lane_timing(time, drive, traces[f"seg_{lane}"], rail, start, description["unit"])
+        except WaveformError as error:
+            log(f"lane {lane}: {error}")
+            timings[lane] = None
     return timings
 
 
@@ -365,6 +370,11 @@ def characterise(folder, header, netlist, stimulus, log=print):
     core is driven by the receivers and loaded by the fixture's segments. The
     model is then run on the same pattern and its lane parameters moved until
     each lane's delays and edges agree, or the passes run out.
+
+    A lane that does not follow its input in the transistor run has no timing
+    to fit, so it keeps its starting timing, and its receiver and offset
+    parameters decide what the model does with it. The residual is None when
+    no lane could be fitted.
     """
     folder = prepare(folder, OSDI)
     description = read_description(pathlib.Path(stimulus).with_suffix(".json"))
@@ -379,25 +389,29 @@ def characterise(folder, header, netlist, stimulus, log=print):
     (steps / "steps.sp").write_text(transistor_deck("model characterisation: lane steps", header, netlist,
                                                     stimulus, step_body(stop)))
     simulate(steps, "steps.sp", "steps.log")
-    target = lane_timings(steps / "steps.raw", description)
+    target = lane_timings(steps / "steps.raw", description, log=lambda text: log(f"transistors: {text}"))
+    fitted = [lane for lane in LANES if target[lane] is not None]
 
     lanes = {lane: dict(transfers[lane], **LANE_START) for lane in LANES}
+    parameters = folder / "parameters.spice"
+    parameters.write_text(parameter_lines(receivers, lanes, iref_ohms))
+    if not fitted:
+        return parameters, receivers, lanes, None
+
     model = folder / "model_steps"
     model.mkdir(exist_ok=True)
     prepare(model, OSDI)
-    parameters = folder / "parameters.spice"
     best = None
     for number in range(CALIBRATION_PASSES):
         parameters.write_text(parameter_lines(receivers, lanes, iref_ohms))
         (model / "steps.sp").write_text(model_deck("model calibration: lane steps", header, parameters,
                                                    stimulus, step_body(stop)))
         simulate(model, "steps.sp", "steps.log")
-        try:
-            measured = lane_timings(model / "steps.raw", description)
-        except WaveformError as error:
-            log(f"calibration pass {number + 1}: {error}")
+        measured = lane_timings(model / "steps.raw", description, log=lambda text: log(f"model: {text}"))
+        if any(measured[lane] is None for lane in fitted):
+            log(f"calibration pass {number + 1}: a lane of the model lost its edges")
             break
-        errors = [timing_error(target[lane], measured[lane]) for lane in LANES]
+        errors = [timing_error(target[lane], measured[lane]) for lane in fitted]
         delay = max(error[0] for error in errors)
         edge = max(error[1] for error in errors)
         log(f"calibration pass {number + 1}: delay error {delay * 1e12:.2f} ps, edge error {edge:.1%}")
@@ -405,11 +419,13 @@ def characterise(folder, header, netlist, stimulus, log=print):
             best = (delay + edge * 1e-10, {lane: dict(values) for lane, values in lanes.items()}, delay, edge)
         if delay < 0.5e-12 and edge < 0.01:
             break
-        lanes = {lane: calibrate(lanes[lane], target[lane], measured[lane]) for lane in LANES}
+        lanes = {lane: calibrate(lanes[lane], target[lane], measured[lane]) if lane in fitted else lanes[lane]
+                 for lane in LANES}
 
     # a lane the model cannot follow keeps its closest pass, and the agreement row judges the result
     if best is None:
-        raise SimulationError("the model's lanes never switched on the calibration pattern")
+        log("the model's lanes lost their edges on the first pass, so they keep their starting timing")
+        return parameters, receivers, lanes, None
     _, lanes, delay, edge = best
     parameters.write_text(parameter_lines(receivers, lanes, iref_ohms))
     residual = {"delay_ps": delay * 1e12, "edge_pct": edge * 100}

@@ -71,7 +71,11 @@ def main(argv=None):
         print(f"{name}: {error}", file=sys.stderr)
         return 1
 
-    figures["calibration_ps"] = residual["delay_ps"]
+    # with no lane fitted there is no residual to print, and the model's RLM tells the rest
+    if residual is None:
+        print(f"{name}: no lane followed its input in the transistor run, so none was fitted", file=sys.stderr)
+    else:
+        figures["calibration_ps"] = residual["delay_ps"]
     for key, value in figures.items():
         print(f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.6g}")
     return 0

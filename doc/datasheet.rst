@@ -444,6 +444,156 @@ hardly on the process.
    RLM against supply at each process corner, 27 C, extracted core
    (``make plots``).
 
+PAM-8 variant
+-------------
+
+The PAM-8 variant adds a third bit, mid, with a third receiver and a third
+segment and lane on each arm, at the same 2.5 GBd (7.5 Gb/s). Bits are taken
+in threes from the PRBS, Gray-coded to eight symbols (symbol k has the Gray
+word ``k ^ (k >> 1)``) and decoded into three binary-weighted bits. The variant is
+simulated on the schematic with wire-load estimates, and is not drawn.
+
+With three lengths summing to 1.5 mm, exactly equal steps under the sine are
+not reachable. The lengths below maximise the smallest of the seven steps
+between adjacent levels. The level-mismatch figure of PAM-8 is the step
+ratio, the smallest step over the mean step, which is 0.9573 at 1.62 V and
+0.9574 at 1.8 V and 1.98 V with ideal rail-to-rail drive (bedpam.optics). A
+length one micron off moves it by up to 0.009, and the ripple's phase against
+the pattern moves it by up to 0.04, so every lane must reach full swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Length
+     - Load
+     - Driver
+     - Scale from segdrv_msb
+   * - MSB
+     - 849 um
+     - 199.8 fF
+     - segdrv8_msb
+     - 0.892
+   * - MID
+     - 428 um
+     - 115.6 fF
+     - segdrv8_mid
+     - 0.565
+   * - LSB
+     - 223 um
+     - 74.6 fF
+     - segdrv8_lsb
+     - 0.406
+
+Each driver is segdrv_msb scaled stage by stage to its own segment load plus
+its 30 fF output wire, over the 257.6 fF of segdrv_msb, with every finger at
+least 0.42 um wide. Dummy gates on each driver's input give every converter
+the load of segdrv_msb's first stage. The stage-2 PMOS sits in an n-well on
+vdrv, and the final PMOS is high-threshold, as in the PAM-4 drivers. bias8 is
+the bias cell with three receiver and six converter outputs. spice/core8.spice
+holds the six lanes (A-MSB, A-MID, A-LSB, B-MSB, B-MID, B-LSB, arm B with
+swapped converter inputs), and spice/bedpam8.spice adds the three receivers
+and bias8. Its ports are those of bedpam with mid_p, mid_n, seg_a_mid and
+seg_b_mid added.
+
+The variant's rows hold at every corner of signoff/bedpam.toml. The figures
+below come from ``signoff sim signoff/bedpam.toml prbs8 pd8 --samples 0`` at
+commit 1ab67e9, on the schematic with wire-load estimates. Figures without a
+limit are recorded and judged by no row. The power exceeds the PAM-4
+variant's 18 mW at ff_hot, which no row bounds for PAM-8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_low_hot
+     - fs_hot_vdrv_high
+     - sf_cold_vdrv_high
+   * - symbol errors, PRBS7 at 2.5 GBd
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - step ratio
+     - at least 0.85
+     - 0.942
+     - 0.955
+     - 0.929
+     - 0.954
+     - 0.932
+     - 0.932
+   * - worst 20-80% rise (ps)
+     - at most 120
+     - 35.5
+     - 61.6
+     - 27.9
+     - 39.1
+     - 33.2
+     - 34.5
+   * - worst 20-80% fall (ps)
+     - at most 120
+     - 34.6
+     - 41.0
+     - 31.8
+     - 43.8
+     - 51.2
+     - 42.9
+   * - pin amplitude (mV)
+     - at least 150
+     - 165.0
+     - 173.5
+     - 155.1
+     - 155.0
+     - 167.5
+     - 163.3
+   * - current with pd high (uA)
+     - at most 10
+     - 0.0056
+     - 0.0029
+     - 0.877
+     - 0.490
+     - 4.72
+     - 0.0027
+   * - wake-up after pd falls (ns)
+     - at most 100
+     - 40.9
+     - 45.0
+     - 38.0
+     - 44.6
+     - 43.4
+     - 45.8
+   * - segment swing (%)
+     -
+     - 99.97
+     - 99.89
+     - 99.98
+     - 99.92
+     - 99.95
+     - 99.97
+   * - largest bit-to-bit skew in an arm (ps)
+     -
+     - 3.3
+     - 7.2
+     - 2.2
+     - 6.0
+     - 5.9
+     - 4.0
+   * - total power (mW)
+     -
+     - 16.3
+     - 12.1
+     - 23.5
+     - 14.3
+     - 15.2
+     - 13.3
+
 Testbenches
 -----------
 

@@ -229,6 +229,13 @@ Power-down current with vdrv above vdd
   wider to keep its rise edge, which brings the current to 3.6 and 4.0 uA
   there.
 
+Idle current taken for a missing prefix
+  signoff scored the pd_current row "not measured" at tt, where the idle
+  current is 6.5 nA and the bench prints 0.0065 uA, because a figure that
+  small looks to it like a value without its unit's prefix. Fix: the pd and
+  pd8 benches list idle_ua as printed in its unit (as_printed). The same
+  happened to the PAM-8 variant's pd8 bench at 5.5 nA.
+
 Drawn core
 ----------
 
