@@ -239,9 +239,9 @@ gives (cml_rx and bias on the schematic, the extracted core):
        pattern, and the four parameters are moved until every delay is
        within 0.5 ps and every edge within 1% (at most ten passes)
 
-At tt the receivers come out with a gain of 4.29, a limit of 0.97 V and a
-pole of 1.36 GHz, and the lanes with tau of 103 ps, i_up of 8.7 mA (MSB) and
-5.1 mA (LSB). The model writes no file that another bench reads. The model
+At tt the receivers come out with a gain of 4.28, a limit of 1.04 V and a
+pole of 1.36 GHz, and the lanes with tau of 100 ps and i_up of 8.9 mA (MSB)
+and 5.2 mA (LSB). The model writes no file that another bench reads. The model
 bench runs the model and the transistors on the same PRBS7 stream with the
 fixture's ripple, loads and sources, and prints both RLMs, their difference
 and the ratio of the two runs' analysis times. The model15 bench repeats the
@@ -249,6 +249,93 @@ characterisation and runs the model alone on PRBS15 (32,767 symbols after the
 8-symbol preamble, 13.1 us), with the stream played by a file source because
 ngspice looks up a PWL source from its first point at every step.
 ``make model-check`` runs the model bench at one corner (CORNER, default tt).
+
+The model's figures below come from ``signoff sim signoff/bedpam.toml model
+model15 --samples 0`` at commit 84766e3. The transistor RLM is that of the
+extracted core with the receivers and bias on the schematic, on the same
+stream, and the analysis times are ngspice's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_low_hot
+     - fs_hot_vdrv_high
+     - sf_cold_vdrv_high
+   * - model RLM, PRBS7
+     - at least 0.92
+     - 0.9854
+     - 0.9745
+     - 0.9815
+     - 0.9744
+     - 0.9808
+     - 0.9808
+   * - transistor RLM, PRBS7
+     -
+     - 0.9854
+     - 0.9744
+     - 0.9814
+     - 0.9744
+     - 0.9806
+     - 0.9807
+   * - model RLM less transistor RLM
+     - at most 0.02
+     - 0.000003
+     - 0.000064
+     - 0.000039
+     - 0.000004
+     - 0.000157
+     - 0.000039
+   * - model RLM, PRBS15 (stretch)
+     - at least 0.92
+     - 0.9994
+     - 0.9903
+     - 0.9894
+     - 0.9902
+     - 0.9896
+     - 0.9895
+   * - transistor PRBS7 analysis time (s)
+     -
+     - 36.6
+     - 37.1
+     - 36.0
+     - 47.1
+     - 48.6
+     - 51.4
+   * - model PRBS7 analysis time (s)
+     -
+     - 1.01
+     - 1.01
+     - 1.03
+     - 1.92
+     - 1.84
+     - 1.29
+   * - model PRBS15 analysis time (s)
+     -
+     - 99.9
+     - 72.3
+     - 119.1
+     - 84.0
+     - 96.9
+     - 91.6
+
+The model agrees with the transistors within 0.0002 of RLM at every corner,
+because both RLMs are set by full-swing segments and the ripple on vdrv,
+which the model's pull-up passes to the segment as the final PMOS does. The
+model's PRBS15 RLM is higher than its PRBS7 RLM because the ripple's
+correlation with the 127-symbol pattern averages out over 32,767 symbols. A
+PRBS15 run takes 1.8 to 3.3 times the transistors' PRBS7 run, against the aim
+of no more (doc/failures.rst).
+
+.. figure:: plots/eye_model_prbs15.png
+
+   Optical eye of the model on PRBS15 at tt, parameters from the extracted
+   core at tt (``make plots`` at commit 18bba43).
+
 
 Results
 -------
@@ -443,6 +530,209 @@ hardly on the process.
 
    RLM against supply at each process corner, 27 C, extracted core
    (``make plots``).
+
+Rows
+----
+
+Every row of signoff/bedpam.toml and signoff/core.toml is listed below with
+its worst result over the corners. The view says what was simulated: the
+extracted core (with the receivers and bias on the schematic), the schematic,
+or the model. The runs are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Commit
+   * - A
+     - ``signoff sim signoff/bedpam.toml prbs rate32 ripple skew loop dcop pd --samples 0``
+     - 9ceb5d1
+   * - B
+     - ``signoff sim signoff/bedpam.toml skew`` (30 samples at tt)
+     - e7326f0
+   * - C
+     - ``make crossings`` (samples at the split corners)
+     - cd363de
+   * - D
+     - ``signoff sim signoff/core.toml lanes``
+     - 9ceb5d1
+   * - E
+     - ``signoff sim signoff/bedpam.toml loop``
+     - 08d7998
+   * - F
+     - ``signoff sim signoff/bedpam.toml model model15 --samples 0``
+     - 84766e3
+   * - G
+     - ``signoff sim signoff/bedpam.toml prbs8 pd8 --samples 0``
+     - 1ab67e9
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Worst at
+     - View
+     - Run
+   * - symbol errors, PRBS7 at 2.5 GBd
+     - 0
+     - 0
+     - every corner
+     - extracted
+     - A
+   * - RLM at 2.5 GBd
+     - at least 0.92
+     - 0.974
+     - fs_low_hot
+     - extracted
+     - A
+   * - segment 20-80% rise
+     - at most 120 ps
+     - 68.8 ps
+     - ss_cold
+     - extracted
+     - A
+   * - segment 20-80% fall
+     - at most 120 ps
+     - 58.9 ps
+     - fs_hot_vdrv_high
+     - extracted
+     - A
+   * - MSB-to-LSB skew, mean + 3 sigma, 30 samples at tt
+     - at most 30 ps
+     - 28.5 ps
+     - tt
+     - extracted
+     - B
+   * - the same at the two split corners (project row)
+     - at most 30 ps
+     - 69.4 ps, not met
+     - fs_hot_vdrv_high
+     - extracted
+     - C
+   * - edge displacement under vdrv ripple
+     - at most 25 ps p-p
+     - 10.4 ps
+     - ss_cold
+     - extracted
+     - A
+   * - total power at tt
+     - at most 18 mW
+     - 13.6 mW
+     - tt
+     - extracted
+     - A
+   * - segment swing
+     - at least 95%
+     - 99.85%
+     - ss_cold
+     - extracted
+     - A
+   * - feedback-inverter phase margin
+     - at least 45 deg
+     - 63.6 deg
+     - sf_cold_vdrv_high
+     - schematic converter, extracted wiring
+     - E
+   * - pin amplitude (project row)
+     - at least 150 mV
+     - 154.8 mV
+     - fs_low_hot
+     - extracted
+     - A
+   * - saturation margin (project row)
+     - at least 50 mV
+     - 63.9 mV
+     - fs_low_hot
+     - schematic
+     - A
+   * - current with pd high (project row)
+     - at most 10 uA
+     - 3.75 uA
+     - fs_hot_vdrv_high
+     - extracted
+     - A
+   * - wake-up after pd falls (project row)
+     - at most 100 ns
+     - 41.8 ns
+     - sf_cold_vdrv_high
+     - extracted
+     - A
+   * - slowest segment edge of the core alone (core.toml)
+     - at most 120 ps
+     - 56.3 ps
+     - ss_cold
+     - extracted
+     - D
+   * - RLM at 3.2 GBd (stretch)
+     - at least 0.90
+     - 0.993
+     - tt
+     - extracted
+     - A
+   * - model agreement: model RLM less transistor RLM, PRBS7
+     - at most 0.02
+     - 0.00016
+     - fs_hot_vdrv_high
+     - model against extracted
+     - F
+   * - model RLM on PRBS7 (project row)
+     - at least 0.92
+     - 0.974
+     - fs_low_hot
+     - model
+     - F
+   * - model RLM on PRBS15 (stretch)
+     - at least 0.92
+     - 0.989
+     - ff_hot
+     - model
+     - F
+   * - PAM-8 symbol errors, PRBS7 at 2.5 GBd (project row)
+     - 0
+     - 0
+     - every corner
+     - schematic
+     - G
+   * - PAM-8 step ratio, smallest over mean step (project row)
+     - at least 0.85
+     - 0.929
+     - ff_hot
+     - schematic
+     - G
+   * - PAM-8 segment 20-80% rise (project row)
+     - at most 120 ps
+     - 61.6 ps
+     - ss_cold
+     - schematic
+     - G
+   * - PAM-8 segment 20-80% fall (project row)
+     - at most 120 ps
+     - 51.2 ps
+     - fs_hot_vdrv_high
+     - schematic
+     - G
+   * - PAM-8 pin amplitude (project row)
+     - at least 150 mV
+     - 155.0 mV
+     - fs_low_hot
+     - schematic
+     - G
+   * - PAM-8 current with pd high (project row)
+     - at most 10 uA
+     - 4.72 uA
+     - fs_hot_vdrv_high
+     - schematic
+     - G
+   * - PAM-8 wake-up after pd falls (project row)
+     - at most 100 ns
+     - 45.8 ns
+     - sf_cold_vdrv_high
+     - schematic
+     - G
+
 
 PAM-8 variant
 -------------

@@ -293,10 +293,13 @@ PRBS15 stimulus corners merged
   10 ps grid, coarser than the 58 ps ramps. Fix: ten significant digits.
 
 PRBS15 run costs more than a transistor PRBS7 run
-  The model alone on PRBS15 (13.1 us) takes longer than the transistors on
-  PRBS7 (57.5 ns), against the plan's aim of no more. Cause: the input PWL
-  corners and the six staggered sections keep ngspice near 20 ps steps with
-  about four Newton iterations each, and a larger maximum step, looser
-  tolerances, a file source or three sections cut the step count by no more
-  than 5%. Not fixed. The CI time stays within its bound.
-
+  The model alone on PRBS15 (13.1 us) first took 347 s at tt. Cause: ngspice
+  looks up a PWL source from its first point at every evaluation, so the
+  lookup grows along the 32,767-symbol stream. Fix: the model15 bench plays
+  the stream from a table through ngspice's file source, which brought the
+  run to 72 to 119 s over the corners. That is still 1.8 to 3.3 times the
+  transistors' PRBS7 run (36 to 51 s), against the aim of no more. Cause: the
+  six staggered sections keep ngspice near 20 ps steps with about four
+  Newton iterations each. A larger maximum step and looser tolerances left
+  the step count where it was, and three sections could not carry the lane's
+  delay. Not fixed. The CI time stays within its bound.

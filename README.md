@@ -16,7 +16,7 @@ The IP holds no logic. The PRBS source, the Gray coding and the decoding into bi
 
 ## Results
 
-The figures below are the worst over the corners of signoff/bedpam.toml: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 100 C, resistors and capacitors low), fs_low_hot (fs, 1.62 V, 100 C, resistors and capacitors low) and the two worst split crossings, fs_hot_vdrv_high (fs, vdd 1.62 V, vdrv 1.98 V, 100 C) and sf_cold_vdrv_high (sf, vdd 1.62 V, vdrv 1.98 V, -40 C). Every whole-circuit row runs on the extracted core (Magic, capacitance only, parallel fingers merged) with the receivers and bias as schematics. The loop and dcop rows keep the converter on its schematic, because the flat extraction has no hierarchy to probe, and the loop bench adds the extracted wiring of its nets. Runs: A is `signoff sim signoff/bedpam.toml prbs rate32 ripple skew loop dcop pd --samples 0` at commit 9ceb5d1, B is the 30 skew samples of `signoff sim signoff/bedpam.toml skew` at commit e7326f0, C is `make crossings` at commit cd363de, D is `signoff sim signoff/core.toml lanes` at commit 9ceb5d1, and E is `signoff sim signoff/bedpam.toml loop` at commit 08d7998, after the loop bench took the converter output's wiring from the extraction. No figure comes from a model, which is not built yet.
+The figures below are the worst over the corners of signoff/bedpam.toml: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 100 C, resistors and capacitors low), fs_low_hot (fs, 1.62 V, 100 C, resistors and capacitors low) and the two worst split crossings, fs_hot_vdrv_high (fs, vdd 1.62 V, vdrv 1.98 V, 100 C) and sf_cold_vdrv_high (sf, vdd 1.62 V, vdrv 1.98 V, -40 C). Every whole-circuit row runs on the extracted core (Magic, capacitance only, parallel fingers merged) with the receivers and bias as schematics. The loop and dcop rows keep the converter on its schematic, because the flat extraction has no hierarchy to probe, and the loop bench adds the extracted wiring of its nets. Runs: A is `signoff sim signoff/bedpam.toml prbs rate32 ripple skew loop dcop pd --samples 0` at commit 9ceb5d1, B is the 30 skew samples of `signoff sim signoff/bedpam.toml skew` at commit e7326f0, C is `make crossings` at commit cd363de, D is `signoff sim signoff/core.toml lanes` at commit 9ceb5d1, E is `signoff sim signoff/bedpam.toml loop` at commit 08d7998, after the loop bench took the converter output's wiring from the extraction, F is `signoff sim signoff/bedpam.toml model model15 --samples 0` at commit 84766e3, and G is `signoff sim signoff/bedpam.toml prbs8 pd8 --samples 0` at commit 1ab67e9. The model rows compare the Verilog-A model, whose parameters come from that corner's runs of the receivers, bias and extracted core, with those transistors. The PAM-8 variant is simulated on the schematic with wire-load estimates.
 
 | Row | Limit | Result | Worst at | View | Run |
 |---|---|---|---|---|---|
@@ -36,11 +36,20 @@ The figures below are the worst over the corners of signoff/bedpam.toml: tt (1.8
 | wake-up after pd falls (project row) | at most 100 ns | 41.8 ns | sf_cold_vdrv_high | extracted | A |
 | slowest segment edge of the core alone (core.toml) | at most 120 ps | 56.3 ps | ss_cold | extracted | D |
 | RLM at 3.2 GBd (stretch) | at least 0.90 | 0.993 | tt | extracted | A |
-| model agreement, model RLM on PRBS15 | 0.02, 0.92 | not built | | | |
+| model agreement: model RLM less transistor RLM, PRBS7 | at most 0.02 | 0.00016 | fs_hot_vdrv_high | model against extracted | F |
+| model RLM on PRBS7 (project row) | at least 0.92 | 0.974 | fs_low_hot | model | F |
+| model RLM on PRBS15 (stretch) | at least 0.92 | 0.989 | ff_hot | model | F |
+| PAM-8 symbol errors, PRBS7 at 2.5 GBd (project row) | 0 | 0 | every corner | schematic | G |
+| PAM-8 step ratio, smallest over mean step (project row) | at least 0.85 | 0.929 | ff_hot | schematic | G |
+| PAM-8 segment 20-80% rise (project row) | at most 120 ps | 61.6 ps | ss_cold | schematic | G |
+| PAM-8 segment 20-80% fall (project row) | at most 120 ps | 51.2 ps | fs_hot_vdrv_high | schematic | G |
+| PAM-8 pin amplitude (project row) | at least 150 mV | 155.0 mV | fs_low_hot | schematic | G |
+| PAM-8 current with pd high (project row) | at most 10 uA | 4.72 uA | fs_hot_vdrv_high | schematic | G |
+| PAM-8 wake-up after pd falls (project row) | at most 100 ns | 45.8 ns | sf_cold_vdrv_high | schematic | G |
 
-signoff/core.toml also holds the drawn core to zero DRC errors (KLayout deck and Magic's rules) and an LVS match, and its planted layout fault (arm B's converter inputs crossed back) is caught by LVS. The circuit fault of signoff/bedpam.toml (the receiver's load resistors at twice their length) is caught by the saturation margin.
+signoff/core.toml also holds the drawn core to zero DRC errors (KLayout deck and Magic's rules) and an LVS match, and its planted layout fault (arm B's converter inputs crossed back) is caught by LVS. The circuit faults of signoff/bedpam.toml are both in the receiver, which stays schematic. Its load resistors at twice their length are caught by the saturation margin. One load resistor at twice its length gives the receiver an output offset of about 0.33 V, which the characterisation carries into the model's receiver, and the model's RLM then misses its project row (0.900 at fs_low_hot in a trial run of the model bench on the patched netlist).
 
-signoff/pending lists every row that is not met and every part of the specification that is not built yet, so `signoff run signoff/bedpam.toml` ends `SIGNOFF OPEN`, and `signoff run signoff/core.toml` ends `SIGNOFF PASS`. The model and the PAM-8 variant are not built. With vdd and vdrv at opposite ends of their range, the skew is over its limit at the two split corners, and doc/crossings.rst lists the crossings of process, supply and temperature where the skew without mismatch passes 30 ps.
+signoff/pending lists every row that is not met, so `signoff run signoff/bedpam.toml` ends `SIGNOFF OPEN`, and `signoff run signoff/core.toml` ends `SIGNOFF PASS`. With vdd and vdrv at opposite ends of their range, the skew is over its limit at the two split corners, and doc/crossings.rst lists the crossings of process, supply and temperature where the skew without mismatch passes 30 ps.
 
 ## Setting up
 
