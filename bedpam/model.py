@@ -253,24 +253,23 @@ def static_body():
     return saves, "\n".join(lines)
 
 
-def step_body(stop, ripple=False, step="2p"):
-    """A transient of the short step pattern, without ripple unless asked."""
+def step_body(stop):
+    """A transient of the short step pattern, without the fixture's ripple."""
     saves = [f"v({name})" for name in SEGMENTS] + ["v(vdrv)", "v(vdrv_dc)"]
     saves += [f"v(xdut.rx_{bit}_{side})" for bit in BITS for side in "pn"]
     return "\n".join([
-        f".param ripple={0.1 if ripple else 0}",
+        ".param ripple=0",
         ".save " + " ".join(saves),
-        f".tran {step} {stop:.9g}",
+        f".tran 2p {stop:.9g}",
         ".control", "run", "write steps.raw", ".endc",
     ])
 
 
-def prbs_body(raw, stop, step="2p", maximum=None):
+def prbs_body(raw, stop, step="2p"):
     saves = [f"v({name})" for name in SEGMENTS] + ["v(vdrv)", "v(vdrv_dc)"]
-    limit = f" 0 {maximum}" if maximum else ""
     return "\n".join([
         ".save " + " ".join(saves),
-        f".tran {step} {stop:.9g}{limit}",
+        f".tran {step} {stop:.9g}",
         ".control", "run", f"write {raw}", "rusage time", ".endc",
     ])
 
