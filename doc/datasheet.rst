@@ -499,9 +499,9 @@ the crossings where the skew passes 30 ps even with equal supplies (ss at
 segment edge as 37.2, 56.3 and 35.3 ps at tt, ss_cold and ff_hot, against
 120 ps.
 
-Every bench was also run once at 23 crossings of process, supply,
-temperature and resistor spread (doc/crossings.rst). Every row held there
-except the skew.
+Every bench, the PAM-8 variant's included, was also run once at 23 crossings
+of process, supply, temperature and resistor spread (doc/crossings.rst).
+Every row held there except the skew.
 
 .. figure:: plots/eye_tt.png
 
