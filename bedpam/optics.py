@@ -198,7 +198,7 @@ def eye_centre(time, light, description):
                             for lower, upper in zip(groups, groups[1:])))
         delays.append(delay)
     if not delays:
-        raise WaveformError("the run ends before the first symbol centre")
+        raise WaveformError("the run ends before the last symbol centre")
     openings = np.asarray(openings)
     best = int(np.argmax(openings))
     if openings[best] <= 0:

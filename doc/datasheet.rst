@@ -241,7 +241,8 @@ gives (cml_rx and bias on the schematic, the extracted core):
 
 At tt the receivers come out with a gain of 4.28, a limit of 1.04 V and a
 pole of 1.36 GHz, and the lanes with tau of 100 ps and i_up of 8.9 mA (MSB)
-and 5.2 mA (LSB). The model writes no file that another bench reads. The model
+and 5.2 mA (LSB), fitted on the extracted core in the model bench's run at
+commit 84766e3 named below. The model writes no file that another bench reads. The model
 bench runs the model and the transistors on the same PRBS7 stream with the
 fixture's ripple, loads and sources, and prints both RLMs, their difference
 and the ratio of the two runs' analysis times. The model15 bench repeats the
@@ -747,9 +748,11 @@ With three lengths summing to 1.5 mm, exactly equal steps under the sine are
 not reachable. The lengths below maximise the smallest of the seven steps
 between adjacent levels. The level-mismatch figure of PAM-8 is the step
 ratio, the smallest step over the mean step, which is 0.9573 at 1.62 V and
-0.9574 at 1.8 V and 1.98 V with ideal rail-to-rail drive (bedpam.optics). A
-length one micron off moves it by up to 0.009, and the ripple's phase against
-the pattern moves it by up to 0.04, so every lane must reach full swing.
+0.9574 at 1.8 V and 1.98 V with ideal rail-to-rail drive (bedpam.optics, no
+simulation). The plan's review (finding P3, worked in Python on ideal
+segments) found that a length one micron off moves it by up to 0.009 and the
+ripple's phase against the pattern by up to 0.04, so every lane must reach
+full swing.
 
 .. list-table::
    :header-rows: 1
@@ -933,6 +936,21 @@ preamble, which repeats the end of the stream.
      - edge_ps
    * - pd
      - pd high until 20 ns, then the clock pattern, 90 ns in all
+     - idle_ua, wake_ns
+   * - model
+     - characterisation, then PRBS7 at 2.5 GBd on the model and on the
+       transistors
+     - rlm, rlm_transistor, rlm_error, symbol_errors, cpu_ratio,
+       calibration_ps
+   * - model15
+     - characterisation, then PRBS15 at 2.5 GBd on the model alone
+     - rlm, symbol_errors, cpu_s, calibration_ps, and the eye PNG
+   * - prbs8
+     - PRBS7 in threes, PAM-8 at 2.5 GBd, on the PAM-8 variant
+     - symbol_errors, step_ratio, rise_ps, fall_ps, swing_pct, skew_ps,
+       vin_mv, power_mw
+   * - pd8
+     - the pd bench on the PAM-8 variant, 0-7 clock pattern
      - idle_ua, wake_ns
 
 The optical figures are computed by ``python3 -m bedpam.optics`` from the four

@@ -125,17 +125,23 @@ not built yet.
      - high
      - Both benches stay on the schematic cells, with the reason written
        beside them. The loop bench adds the extracted capacitance of its two
-       loop nets and of the converter's output.
+       loop nets and of the converter's output. The model is characterised
+       on the whole circuit, so each lane is driven by its receiver and
+       loaded by its segment.
      - benches/loop.py and benches/dcop.py, rows stability and
-       saturation_margin
+       saturation_margin; the model bench (benches/model.py), row
+       model_agreement at every corner
    * - R11
      - Once the decks simulate the extracted core, spice/core.spice feeds LVS
        alone, so a circuit fault planted there is no longer simulated.
      - high
-     - The arm-B slip moved into layout/core.tcl as the layout fault, and the
-       circuit fault sits in cml_rx, which stays schematic.
+     - The arm-B slip moved into layout/core.tcl as the layout fault, and both
+       circuit faults sit in cml_rx, which stays schematic. The model's fault
+       (one load resistor at twice its length) reaches the model through
+       its characterisation.
      - faults of signoff/core.toml (lvs) and signoff/bedpam.toml
-       (saturation_margin)
+       (saturation_margin, and model_rlm for the model's fault, caught at
+       all six corners in CI)
    * - R12
      - Magic extracts every finger as a device, which makes the whole circuit
        about 3.2 times heavier, and the splits, samples and extracted core
@@ -143,7 +149,9 @@ not built yet.
      - medium
      - Sign-off on the extraction with parallel fingers merged
        (bedpam.merge, the extracted key), samples at tt and the two worst
-       splits only, and a shorter pd bench.
+       splits only, and a shorter pd bench. The model's PRBS15 run plays its
+       stream from a file source with a step of up to 80 ps, yet still takes
+       1.8 to 3.3 times a transistor PRBS7 run (doc/failures.rst).
      - the CI time in the closing record of each change
 
 Review of the split-supply fix

@@ -273,8 +273,9 @@ Model
 -----
 
 Delay line too short for the lane
-  The lane's delay from receiver output to segment is about 490 ps at tt,
-  longer than the 400 ps unit interval. A line of three plain RC sections
+  The lane's delay from receiver output to segment is about 490 ps at tt
+  (the characterisation transient on the extracted core), longer than the
+  400 ps unit interval. A line of three plain RC sections
   stretched to that delay smeared a one-symbol pulse below its threshold, and
   the calibration lost lane edges within two passes. Three limiting sections
   failed the same way. Fix: six sections, each limiting its input as an
@@ -291,6 +292,34 @@ PRBS15 stimulus corners merged
   The first PRBS15 run warned of non-increasing PWL time points. Cause: the
   stimulus wrote times with six significant digits, which at 13 us is a
   10 ps grid, coarser than the 58 ps ramps. Fix: ten significant digits.
+
+Model fault that the bench could not survive
+  The first candidates for the model's fault were tried with the model bench
+  on patched netlists at tt. The centre-tap MIM capacitor moved onto outp
+  left the model's lanes without edges in the calibration, so the bench
+  stopped with no figure. One load resistor at 1.33 times its length
+  (0.11 V offset) moved neither RLM (0.985). At 1.6 times (0.2 V) the model
+  read 0.915 and the transistors 0.881. Twice its length (0.33 V) gave 0.751
+  and 0.783 and became the fault. In the first fault check of signoff it
+  still stopped the bench at two corners, because at fs_low_hot a lane never
+  followed its input in the transistor run and the fit raised, and a run
+  with no value does not count as caught. Fix: a lane with no edges keeps
+  its starting timing and the model runs on, and the fault was then caught
+  by model_rlm at all six corners in CI (0.62 to 0.90).
+
+Slow DC sweeps at sf, -40 C with vdrv above vdd
+  The characterisation's DC sweeps took 7 minutes at sf_cold_vdrv_high,
+  against seconds elsewhere, because every sweep point needed gmin stepping.
+  A larger DC iteration limit and a shunt conductance on every node changed
+  nothing. Fix: 41 points a sweep in place of 201, which costs nothing in the
+  fit (receiver gain 4.280 against 4.288 at tt).
+
+PRBS15 run cut short
+  The first PRBS15 runs ended 3.5 ns early and the optics found no eye, and
+  once the file source was in, the last symbol read wrong. Causes: the stop
+  time was written with four significant digits, and the file source does
+  not hold its last value beyond its table. Fix: nine digits for the stop,
+  and the table runs ten unit intervals past the stream.
 
 PRBS15 run costs more than a transistor PRBS7 run
   The model alone on PRBS15 (13.1 us) first took 347 s at tt. Cause: ngspice

@@ -47,7 +47,7 @@ The figures below are the worst over the corners of signoff/bedpam.toml: tt (1.8
 | PAM-8 current with pd high (project row) | at most 10 uA | 4.72 uA | fs_hot_vdrv_high | schematic | G |
 | PAM-8 wake-up after pd falls (project row) | at most 100 ns | 45.8 ns | sf_cold_vdrv_high | schematic | G |
 
-signoff/core.toml also holds the drawn core to zero DRC errors (KLayout deck and Magic's rules) and an LVS match, and its planted layout fault (arm B's converter inputs crossed back) is caught by LVS. The circuit faults of signoff/bedpam.toml are both in the receiver, which stays schematic. Its load resistors at twice their length are caught by the saturation margin. One load resistor at twice its length gives the receiver an output offset of about 0.33 V, which the characterisation carries into the model's receiver, and the model's RLM then misses its project row (0.900 at fs_low_hot in a trial run of the model bench on the patched netlist).
+signoff/core.toml also holds the drawn core to zero DRC errors (KLayout deck and Magic's rules) and an LVS match, and its planted layout fault (arm B's converter inputs crossed back) is caught by LVS. The circuit faults of signoff/bedpam.toml are both in the receiver, which stays schematic. Its load resistors at twice their length are caught by the saturation margin. One load resistor at twice its length gives the receiver an output offset of about 0.33 V, which the characterisation carries into the model's receiver, and the model's RLM then misses its project row model_rlm at every corner (0.62 to 0.90 in the fault check of `.ci/run` at commit be0dd05).
 
 signoff/pending lists every row that is not met, so `signoff run signoff/bedpam.toml` ends `SIGNOFF OPEN`, and `signoff run signoff/core.toml` ends `SIGNOFF PASS`. With vdd and vdrv at opposite ends of their range, the skew is over its limit at the two split corners, and doc/crossings.rst lists the crossings of process, supply and temperature where the skew without mismatch passes 30 ps.
 
@@ -76,7 +76,7 @@ The first runs the whole circuit on a PRBS7 stream at typical (schematic cells) 
 | `make pex` | the core's extraction (build/extracted/core.spice) and the same with parallel fingers merged |
 | `make model` | the Verilog-A model compiled by OpenVAF into build/model |
 | `make model-check CORNER=tt` | the model bench at one corner: characterisation, then model and transistors on PRBS7, printing both RLMs and their difference |
-| `make plots` | the datasheet's plots in doc/plots and its RLM table doc/rlm_supply.rst, from runs of the extracted core at 15 process and supply corners and ss_cold, and of the model on PRBS15 (about 10 minutes on 8 cores) |
+| `make plots` | the datasheet's plots in doc/plots and its RLM table doc/rlm_supply.rst, from runs of the extracted core at 15 process and supply corners and ss_cold, and of the model on PRBS15 (about 10 minutes with JOBS=3) |
 | `make crossings` | every bench at every crossing of benches/crossings.toml, with the skew's samples, written to doc/crossings.rst (about 35 minutes on 8 cores) |
 | `make test` | pytest |
 | `make signoff` | both sign-off runs |
