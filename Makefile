@@ -32,7 +32,7 @@ TRAN_NEEDS = netlist
 endif
 
 .PHONY: all netlist stim install tran optics eye test signoff layout lvs-netlist drc lvs pex plots \
-    crossings model model-check clean
+    crossings model model-check pam8-cells clean
 
 all: netlist stim model layout
 
@@ -45,6 +45,10 @@ $(INSTALLED): pyproject.toml
 	@touch $@
 
 netlist: $(NETLISTS)
+
+# the PAM-8 drivers and bias are written by a script, scaled from segdrv_msb and the bias cell
+pam8-cells:
+	$(PYTHON) xschem/pam8_cells.py
 
 # xschem can exit non-zero on a clean netlist, so the fresh file and its .subckt line decide
 build/xschem/%.spice: xschem/%.sch

@@ -67,6 +67,7 @@ The first runs the whole circuit on a PRBS7 stream at typical (schematic cells) 
 | Target | What it does |
 |---|---|
 | `make netlist` | xschem netlists of the leaf cells into build/xschem |
+| `make pam8-cells` | rewrites the PAM-8 variant's driver and bias schematics from xschem/pam8_cells.py, which scales them from segdrv_msb and the bias cell |
 | `make stim` | PWL stimulus of the data pins into build/stim |
 | `make tran CORNER=ss VDD=1.62 TEMP=-40` | whole circuit, PRBS7, writes out/ss_m40.raw (VDRV, RES, CAP and VIEW=pex can be set) |
 | `make optics RAW=out/ss_m40.raw LENGTHS=980,520` | optical levels, RLM, edges, skew and jitter of a run |
