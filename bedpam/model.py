@@ -414,8 +414,10 @@ def characterise(folder, header, netlist, stimulus, log=print):
         delay = max(error[0] for error in errors)
         edge = max(error[1] for error in errors)
         log(f"calibration pass {number + 1}: delay error {delay * 1e12:.2f} ps, edge error {edge:.1%}")
-        if best is None or delay + edge * 1e-10 < best[0]:
-            best = (delay + edge * 1e-10, {lane: dict(values) for lane, values in lanes.items()}, delay, edge)
+        # a 1% edge error weighs as much as 1 ps of delay
+        score = delay + edge * 1e-10
+        if best is None or score < best[0]:
+            best = (score, {lane: dict(values) for lane, values in lanes.items()}, delay, edge)
         if delay < 0.5e-12 and edge < 0.01:
             break
         lanes = {lane: calibrate(lanes[lane], target[lane], measured[lane]) if lane in fitted else lanes[lane]

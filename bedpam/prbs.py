@@ -122,6 +122,9 @@ def write_stimulus(path, order=7, rate=2.5e9, swing=0.33, common=1.2, edge=35e-1
     """
     if width not in BIT_NAMES:
         raise ValueError(f"no {width}-bit symbols here")
+    # the file source drives its nodes against ground
+    if table and reference != "0":
+        raise ValueError("a file-source table holds voltages to ground, so its sources must return to 0")
     if symbols is None:
         symbols, preamble = pattern(order, width=width)
     else:

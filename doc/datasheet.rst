@@ -783,7 +783,9 @@ its 30 fF output wire, over the 257.6 fF of segdrv_msb, with every finger at
 least 0.42 um wide. Dummy gates on each driver's input give every converter
 the load of segdrv_msb's first stage. The stage-2 PMOS sits in an n-well on
 vdrv, and the final PMOS is high-threshold, as in the PAM-4 drivers. bias8 is
-the bias cell with three receiver and six converter outputs. spice/core8.spice
+the bias cell with three receiver and six converter outputs. The four
+schematics are written by xschem/pam8_cells.py (``make pam8-cells``), which
+holds the scale factors and finger rules. spice/core8.spice
 holds the six lanes (A-MSB, A-MID, A-LSB, B-MSB, B-MID, B-LSB, arm B with
 swapped converter inputs), and spice/bedpam8.spice adds the three receivers
 and bias8. Its ports are those of bedpam with mid_p, mid_n, seg_a_mid and

@@ -196,3 +196,8 @@ def test_table_is_written_on_request(tmp_path):
     assert description["table_nodes"] == ["src_msb_p", "src_msb_n", "src_lsb_p", "src_lsb_n"]
     assert (tmp_path / "stream.txt").is_file()
     assert "table_nodes" not in prbs.write_stimulus(tmp_path / "plain.inc", symbols=[0, 3])
+
+
+def test_table_refuses_a_floating_reference(tmp_path):
+    with pytest.raises(ValueError):
+        prbs.write_stimulus(tmp_path / "stream.inc", symbols=[0, 3], table=True, reference="rx_cm")
