@@ -18,9 +18,13 @@ RES ?= nom
 CAP ?= nom
 VIEW ?= sch
 LENGTHS ?= 988,512
-RUN = $(CORNER)_$(subst -,m,$(TEMP))
+RUN = $(CORNER)_$(subst -,m,$(TEMP))_$(VIEW)
 RAW ?= out/$(RUN).raw
 JOBS ?= 8
+
+ifeq ($(filter sch pex,$(VIEW)),)
+$(error VIEW is sch or pex, not $(VIEW))
+endif
 
 # the whole circuit: schematic cells and the core's SPICE level, or the extracted core
 ifeq ($(VIEW),pex)
@@ -92,20 +96,21 @@ build/stim/skew.inc: bedpam/prbs.py Makefile $(INSTALLED)
 build/stim/lanes.inc: bedpam/prbs.py Makefile $(INSTALLED)
 	$(PYTHON) -m bedpam.prbs $@ --symbols 0,3,1,2 --repeat 6 --swing 0.75 --common 0 --reference rx_cm
 
+# the run's stimulus description goes beside it with the corner and view, for the optics and the eye
 tran: $(TRAN_NEEDS) stim
 	@mkdir -p build/tran out
 	$(PYTHON) -m bedpam.deck benches/prbs.sp --cells $(TRAN_CELLS) --process $(CORNER) \
-	    --vdd $(VDD) --vdrv $(VDRV) --temp $(TEMP) --res $(RES) --cap $(CAP) \
-	    --dir build/tran/$(RUN)_$(VIEW) --run > build/tran/$(RUN)_$(VIEW).log 2>&1 \
-	    || { tail -20 build/tran/$(RUN)_$(VIEW).log; exit 1; }
-	cp build/tran/$(RUN)_$(VIEW)/prbs.raw $(RAW)
-	cp build/stim/prbs7_2g5.json $(basename $(RAW)).json
+	    --vdd $(VDD) --vdrv $(VDRV) --temp $(TEMP) --res $(RES) --cap $(CAP) --view $(VIEW) \
+	    --describe build/stim/prbs7_2g5.json --dir build/tran/$(RUN) --run > build/tran/$(RUN).log 2>&1 \
+	    || { tail -20 build/tran/$(RUN).log; exit 1; }
+	cp build/tran/$(RUN)/prbs.raw $(RAW)
+	cp build/tran/$(RUN)/prbs.json $(basename $(RAW)).json
 
 optics: $(INSTALLED)
 	$(PYTHON) -m bedpam.optics $(RAW) --lengths $(LENGTHS)
 
-# with VIEW=pex the run itself is made here, on the extracted core
-ifeq ($(VIEW),pex)
+# the run is made here first, as by make tran, unless RAW names one
+ifeq ($(origin RAW),file)
 eye: tran
 endif
 eye: $(INSTALLED)

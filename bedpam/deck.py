@@ -1,6 +1,7 @@
 """Run a bench deck outside signoff, at a corner of process, supply and temperature."""
 
 import argparse
+import json
 import os
 import pathlib
 import subprocess
@@ -8,6 +9,7 @@ import sys
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SPREADS = ("nom", "high", "low")
+VIEWS = ("sch", "pex")
 FAILURE_MARKS = ("Error", "ERROR", "aborted", "Timestep too small", "failed!")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
@@ -112,6 +114,16 @@ def compose(bench, cells, process, vdd, temp, vdrv=None, res="nom", cap="nom",
     return "\n".join(lines) + "\n" + body.replace("$ROOT", str(pathlib.Path.cwd().resolve()))
 
 
+def describe(stim, path, conditions):
+    """Copy of a stimulus description with the conditions of the run that played it."""
+    try:
+        description = json.loads(pathlib.Path(stim).read_text())
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{stim}: not a stimulus description ({error})") from error
+    description["run"] = conditions
+    pathlib.Path(path).write_text(json.dumps(description, indent=1) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", nargs="?", help="bench deck; without it only the header is written")
@@ -126,6 +138,10 @@ def main(argv=None):
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--mismatch", action="store_true")
+    parser.add_argument("--view", choices=VIEWS, default="sch", help="cells given, for the run's description")
+    parser.add_argument("--describe", metavar="JSON",
+                        help="stimulus description to copy into the run folder, named after the bench, "
+                             "with the run's corner and view")
     parser.add_argument("--dir", default="build/run", help="run folder")
     parser.add_argument("--run", action="store_true", help="run ngspice in the run folder")
     args = parser.parse_args(argv)
@@ -146,10 +162,15 @@ def main(argv=None):
     deck = folder / "run.sp"
     deck.write_text(compose(args.bench, args.cells, corner["process"], corner["vdd"], corner["temp"],
                             args.vdrv, corner["res"], corner["cap"], params, args.seed, args.mismatch))
-    if not args.run:
-        print(deck)
-        return 0
     try:
+        if args.describe:
+            vdrv = corner["vdd"] if args.vdrv is None else args.vdrv
+            describe(args.describe, folder / f"{pathlib.Path(args.bench).stem}.json",
+                     dict(process=corner["process"], vdd=corner["vdd"], vdrv=vdrv, temp=corner["temp"],
+                          res=corner["res"], cap=corner["cap"], view=args.view))
+        if not args.run:
+            print(deck)
+            return 0
         log = simulate(folder, "run.sp", "run.log")
     except SimulationError as error:
         print(f"deck: {error}", file=sys.stderr)

@@ -6,8 +6,9 @@ import sys
 
 import numpy as np
 
-from bedpam.optics import (LENGTHS_UM, WaveformError, check_lengths, counted, eye_centre,
-                           intensity, parse_lengths, read_description, read_raw, segment_names)
+from bedpam.optics import (LENGTHS_UM, WaveformError, check_lengths, counted, eye_centre, intensity,
+                           parse_lengths, read_description, read_raw, require_raw, run_conditions,
+                           run_label, segment_names)
 
 # above this many symbols the eye is drawn as a density image, not one line a symbol
 DENSITY_SYMBOLS = 4000
@@ -32,11 +33,19 @@ def density_image(time, light, centres, unit):
     return counts, bounds
 
 
+def default_title(raw, description):
+    """The run's name, then its corner, supplies, temperature and view where they are known."""
+    conditions = run_conditions(raw, description)
+    name = pathlib.Path(raw).stem
+    return f"{name}\n{run_label(conditions)}" if conditions else name
+
+
 def plot(raw, stim, output, lengths_um=LENGTHS_UM, title=None, density=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    require_raw(raw)
     description = read_description(stim)
     check_lengths(description, lengths_um)
     time, traces = read_raw(raw, list(segment_names(len(lengths_um))))
@@ -67,7 +76,7 @@ def plot(raw, stim, output, lengths_um=LENGTHS_UM, title=None, density=None):
         axes.grid(True, linewidth=0.3)
     axes.set_xlabel("time from eye centre (ps)")
     axes.set_ylabel("normalised intensity")
-    axes.set_title(title or pathlib.Path(raw).stem)
+    axes.set_title(title or default_title(raw, description))
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)

@@ -5,6 +5,7 @@ import itertools
 import json
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -15,6 +16,10 @@ VPIL = 1.5  # V cm
 LENGTHS_UM = (988.0, 512.0)
 PHASES_PER_UNIT = 64
 SEARCH_UNITS = 4
+VIEW_NAMES = {"sch": "schematic", "pex": "extracted core"}
+
+# the run names that make tran gives: process, temperature (m for minus), view
+RUN_NAME = re.compile(r"(?P<process>tt|ss|ff|sf|fs)_(?P<temp>m?[0-9]+(\.[0-9]+)?)(_(?P<view>sch|pex))?")
 
 
 class WaveformError(Exception):
@@ -31,11 +36,17 @@ SEGMENTS = segment_names(2)
 
 # raw files
 
-def read_raw(path, names):
-    """Time and the named traces of a transient raw file, as float arrays."""
+def require_raw(path):
+    """A missing raw file is reported before its description, which is named after it."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such raw file")
+    return path
+
+
+def read_raw(path, names):
+    """Time and the named traces of a transient raw file, as float arrays."""
+    path = require_raw(path)
     try:
         from spicelib import RawRead
         raw = RawRead(str(path), verbose=False)
@@ -92,6 +103,41 @@ def read_description(path):
 def symbol_bits(description):
     """Bits a symbol, two for a description without the key (those written before PAM-8)."""
     return description.get("bits", 2)
+
+
+def run_conditions(raw, description):
+    """Corner and view of a run, from its description or else from its file name; None if neither tells."""
+    if isinstance(description.get("run"), dict):
+        return dict(description["run"])
+    match = RUN_NAME.fullmatch(pathlib.Path(raw).stem)
+    if match is None:
+        return None
+    conditions = {"process": match["process"], "temp": float(match["temp"].replace("m", "-"))}
+    if match["view"]:
+        conditions["view"] = match["view"]
+    return conditions
+
+
+def run_label(conditions, view=True):
+    """Process, supplies, temperature, spreads other than nominal and, unless told, view, in words."""
+    parts = [conditions.get("process", "process not recorded")]
+    if "vdd" in conditions:
+        parts.append(f"vdd {conditions['vdd']:g} V")
+        parts.append(f"vdrv {conditions.get('vdrv', conditions['vdd']):g} V")
+    else:
+        parts.append("supplies not recorded")
+    if "temp" in conditions:
+        parts.append(f"{conditions['temp']:g} C")
+    for spread in ("res", "cap"):
+        if conditions.get(spread, "nom") != "nom":
+            parts.append(f"{spread} {conditions[spread]}")
+    if view:
+        parts.append(view_name(conditions))
+    return ", ".join(parts)
+
+
+def view_name(conditions):
+    return VIEW_NAMES.get(conditions.get("view"), "view not recorded")
 
 
 def check_lengths(description, lengths_um):
@@ -411,6 +457,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     stim = args.stim or str(pathlib.Path(args.raw).with_suffix(".json"))
     try:
+        require_raw(args.raw)
         description = read_description(stim)
         check_lengths(description, args.lengths)
         time, traces = read_raw(args.raw, traces_for(not args.no_power, len(args.lengths)))

@@ -2,11 +2,12 @@ import argparse
 import json
 import math
 import pathlib
+import re
 
 import numpy as np
 import pytest
 
-from bedpam import eye, optics
+from bedpam import deck, eye, optics
 from bedpam.prbs import binary_bits, pattern
 from matplotlib.image import imread
 from waves import nrz, prbs_run, write_raw
@@ -192,6 +193,24 @@ def test_missing_trace_and_file_fail(tmp_path, stream, capsys):
     assert optics.main([str(raw), "--stim", str(stim)]) != 0
     assert "no trace" in capsys.readouterr().err
     assert optics.main([str(tmp_path / "none.raw"), "--stim", str(stim)]) != 0
+
+
+def test_eye_title_names_the_recorded_corner(tmp_path, stream):
+    raw, stim = prbs_run(tmp_path, *stream)
+    deck.describe(stim, stim, dict(process="fs", vdd=1.62, vdrv=1.98, temp=100, res="nom", cap="nom", view="sch"))
+    assert "fs, vdd 1.62 V, vdrv 1.98 V, 100 C, schematic" in eye.default_title(raw, optics.read_description(stim))
+    raw, stim = prbs_run(tmp_path, *stream, name="ss_m40_pex")
+    assert eye.default_title(raw, optics.read_description(stim)) == "ss_m40_pex\nss, supplies not recorded, -40 C, extracted core"
+
+
+def test_missing_raw_is_named_rather_than_its_description(tmp_path, capsys):
+    raw = tmp_path / "tt_27_sch.raw"
+    assert optics.main([str(raw)]) == 1
+    error = capsys.readouterr().err
+    assert f"{raw}: no such raw file" in error
+    assert ".json" not in error
+    assert eye.main([str(raw), "-o", str(tmp_path / "eye.png")]) == 1
+    assert ".json" not in capsys.readouterr().err
 
 
 def test_bad_lengths_rejected(tmp_path, stream):

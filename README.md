@@ -69,9 +69,10 @@ The first runs the whole circuit on a PRBS7 stream at typical (schematic cells) 
 | `make netlist` | xschem netlists of the leaf cells into build/xschem |
 | `make pam8-cells` | rewrites the PAM-8 variant's driver and bias schematics from xschem/pam8_cells.py, which scales them from segdrv_msb and the bias cell |
 | `make stim` | PWL stimulus of the data pins into build/stim |
-| `make tran CORNER=ss VDD=1.62 TEMP=-40` | whole circuit, PRBS7, writes out/ss_m40.raw (VDRV, RES, CAP and VIEW=pex can be set) |
-| `make optics RAW=out/ss_m40.raw LENGTHS=980,520` | optical levels, RLM, edges, skew and jitter of a run |
-| `make eye RAW=...`, `make eye VIEW=pex` | optical eye of a run as a PNG beside it; with VIEW=pex the run is made first on the extracted core |
+| `make tran CORNER=ss VDD=1.62 TEMP=-40` | whole circuit on PRBS7, with the schematic cells (VIEW=sch, the default) or the extracted core (VIEW=pex). It writes out/ss_m40_sch.raw and out/ss_m40_sch.json, the stimulus description with the run's process, supplies, temperature, spreads and view. VDRV, RES and CAP can be set too. The name holds the process, temperature and view only, so runs that differ in supply alone share it unless RAW names another |
+| `make optics RAW=out/ss_m40_sch.raw LENGTHS=980,520` | optical levels, RLM, edges, skew and jitter of a run |
+| `make eye CORNER=ss VDD=1.62 TEMP=-40 VIEW=pex` | the run of `make tran` with the same settings, then its optical eye beside it (out/ss_m40_pex_eye.png), titled with the run's process, supplies, temperature and view |
+| `make eye RAW=out/ss_m40_pex.raw` | the optical eye of an existing run, with no simulation |
 | `make layout` | the drawn core, build/layout/core.gds, from layout/core.tcl |
 | `make drc`, `make lvs` | those groups of `signoff run signoff/core.toml` |
 | `make pex` | the core's extraction (build/extracted/core.spice) and the same with parallel fingers merged |
