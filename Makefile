@@ -107,7 +107,7 @@ tran: $(TRAN_NEEDS) stim
 	cp build/tran/$(RUN)/prbs.json $(basename $(RAW)).json
 
 optics: $(INSTALLED)
-	$(PYTHON) -m bedpam.optics $(RAW) --lengths $(LENGTHS)
+	$(PYTHON) -m bedpam.optics $(RAW) --lengths $(LENGTHS) --table
 
 # the run is made here first, as by make tran, unless RAW names one
 ifeq ($(origin RAW),file)

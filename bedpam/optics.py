@@ -436,6 +436,61 @@ def report(figures, out=None):
                 print(f"{name} = {float(item):.6g}", file=out)
 
 
+def _number(value, digits):
+    if value is None or (isinstance(value, float) and math.isnan(value)):
+        return "none"
+    return f"{value:.{digits}f}"
+
+
+def _columns(rows):
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    return ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+
+
+def table(raw, figures, description, lengths_um=LENGTHS_UM):
+    """The figures of a run as labelled lines with their units, for reading rather than for signoff."""
+    width = len(lengths_um)
+    names = segment_names(width)
+    conditions = run_conditions(raw, description)
+    unknown = "not recorded in the description or the file name"
+    lengths = ", ".join(f"{bit.upper()} {length:g} um" for bit, length in zip(BIT_NAMES[width], lengths_um))
+
+    # label and value sections share one column, tables have their own
+    sections = [
+        [("run", str(raw)),
+         ("corner", run_label(conditions, view=False) if conditions else unknown),
+         ("view", view_name(conditions) if conditions else unknown),
+         ("segment lengths", lengths)],
+        [["symbol", "level (intensity, 0 to 1)"]]
+        + [[str(symbol), _number(level, 4)] for symbol, level in enumerate(figures["levels"])],
+        ([("RLM, ratio of level mismatch", _number(figures["rlm"], 4))] if "rlm" in figures else [])
+        + [("step ratio, smallest over mean step", _number(figures["step_ratio"], 4)),
+           ("symbol errors", str(int(figures["symbol_errors"]))),
+           ("eye opening (intensity)", _number(figures["eye_opening"], 4)),
+           ("eye centre after the nominal centre (ps)", _number(figures["eye_delay_ps"], 1)),
+           ("segment swing (% of vdrv)", _number(figures["swing_pct"], 2))],
+        [["segment", "rise 20-80% (ps)", "fall 20-80% (ps)"]]
+        + [[name, _number(rise, 1), _number(fall, 1)]
+           for name, rise, fall in zip(names, figures["rise_ps"], figures["fall_ps"])],
+        [("skew between the bits of an arm (ps)", _number(figures["skew_ps"], 1))],
+        [["segment", "edge jitter p-p (ps)"]]
+        + [[name, _number(jitter, 1)] for name, jitter in zip(names, figures["jitter_pp_ps"])],
+        ([("smallest pin amplitude, differential (mV)", _number(figures["vin_mv"], 1))]
+         if "vin_mv" in figures else [])
+        + ([("power from vdd and vdrv (mW)", _number(figures["power_mw"], 2))] if "power_mw" in figures else []),
+    ]
+    label_width = max(len(label) for section in sections for label, *_ in section if isinstance(section[0], tuple))
+    blocks = []
+    for section in sections:
+        if not section:
+            continue
+        if isinstance(section[0], tuple):
+            blocks.append([f"{label.ljust(label_width)}  {value}" for label, value in section])
+        else:
+            blocks.append(_columns(section))
+    return "\n\n".join("\n".join(block) for block in blocks) + "\n"
+
+
 def parse_lengths(text):
     try:
         values = tuple(float(part) for part in text.split(","))
@@ -452,7 +507,10 @@ def main(argv=None):
     parser.add_argument("--stim", help="stimulus description (default: the raw file's name with .json)")
     parser.add_argument("--lengths", type=parse_lengths, default=LENGTHS_UM,
                         help="segment lengths in um, MSB first: MSB,LSB or MSB,MID,LSB (default 988,512)")
-    parser.add_argument("--only", help="comma-separated figures to print")
+    shown = parser.add_mutually_exclusive_group()
+    shown.add_argument("--only", help="comma-separated figures to print")
+    shown.add_argument("--table", action="store_true",
+                       help="a labelled table with units, in place of the name = value lines that signoff reads")
     parser.add_argument("--no-power", action="store_true", help="the run saved no pins or supplies")
     args = parser.parse_args(argv)
     stim = args.stim or str(pathlib.Path(args.raw).with_suffix(".json"))
@@ -472,7 +530,10 @@ def main(argv=None):
             print(f"optics: no figure {', '.join(missing)}", file=sys.stderr)
             return 1
         figures = {name: figures[name] for name in wanted}
-    report(figures)
+    if args.table:
+        sys.stdout.write(table(args.raw, figures, description, args.lengths))
+    else:
+        report(figures)
     return 0
 
 

@@ -195,6 +195,32 @@ def test_missing_trace_and_file_fail(tmp_path, stream, capsys):
     assert optics.main([str(tmp_path / "none.raw"), "--stim", str(stim)]) != 0
 
 
+def test_table_labels_known_levels(tmp_path, stream, capsys):
+    raw, _ = prbs_run(tmp_path, *stream, name="ss_m40_pex", delays={"seg_a_lsb": 130e-12})
+    assert optics.main([str(raw), "--table"]) == 0
+    printed = capsys.readouterr().out
+    assert printed.splitlines()[0].split() == ["run", str(raw)]
+    assert re.search(r"^corner +ss, supplies not recorded, -40 C$", printed, re.M)
+    assert re.search(r"^view +extracted core$", printed, re.M)
+    assert re.search(r"^segment lengths +MSB 988 um, LSB 512 um$", printed, re.M)
+    for symbol, level in enumerate(ideal_levels(988, 512, 1.8)):
+        assert re.search(rf"^{symbol} +{level:.4f}$", printed, re.M)
+    assert re.search(r"^RLM, ratio of level mismatch +0\.99", printed, re.M)
+    assert re.search(r"^seg_b_lsb +40\.0 +40\.0$", printed, re.M)
+    assert re.search(r"^skew between the bits of an arm \(ps\) +20\.0$", printed, re.M)
+    assert re.search(r"^power from vdd and vdrv \(mW\) +5\.40$", printed, re.M)
+    assert " = " not in printed
+
+
+def test_table_names_the_recorded_corner(tmp_path, stream, capsys):
+    raw, stim = prbs_run(tmp_path, *stream)
+    deck.describe(stim, stim, dict(process="fs", vdd=1.62, vdrv=1.98, temp=100, res="nom", cap="nom", view="sch"))
+    assert optics.main([str(raw), "--table"]) == 0
+    printed = capsys.readouterr().out
+    assert re.search(r"^corner +fs, vdd 1\.62 V, vdrv 1\.98 V, 100 C$", printed, re.M)
+    assert re.search(r"^view +schematic$", printed, re.M)
+
+
 def test_eye_title_names_the_recorded_corner(tmp_path, stream):
     raw, stim = prbs_run(tmp_path, *stream)
     deck.describe(stim, stim, dict(process="fs", vdd=1.62, vdrv=1.98, temp=100, res="nom", cap="nom", view="sch"))
@@ -205,7 +231,7 @@ def test_eye_title_names_the_recorded_corner(tmp_path, stream):
 
 def test_missing_raw_is_named_rather_than_its_description(tmp_path, capsys):
     raw = tmp_path / "tt_27_sch.raw"
-    assert optics.main([str(raw)]) == 1
+    assert optics.main([str(raw), "--table"]) == 1
     error = capsys.readouterr().err
     assert f"{raw}: no such raw file" in error
     assert ".json" not in error
