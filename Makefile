@@ -208,12 +208,17 @@ build/model/%.osdi: model/%.va
 	@mkdir -p build/model
 	openvaf $< -o $@ > build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
 
-# the model bench at one corner: characterisation, then model and transistors on PRBS7
+# the model bench at one corner: characterisation, then model and transistors on PRBS7, on the
+# extracted core as in sign-off unless VIEW=sch is given
+CHECK_VIEW = $(if $(filter file,$(origin VIEW)),pex,$(VIEW))
+CHECK = build/model/check_$(CORNER)_$(CHECK_VIEW)
+
 model-check: model netlist stim pex $(INSTALLED)
 	@mkdir -p build/model
-	signoff sim signoff/bedpam.toml model --corner $(CORNER) > build/model/check_$(CORNER).log 2>&1 \
-	    || { tail -20 build/model/check_$(CORNER).log; exit 1; }
-	@grep -E 'rlm|row model' build/model/check_$(CORNER).log
+	signoff sim signoff/bedpam.toml model --corner $(CORNER) $(if $(filter sch,$(CHECK_VIEW)),--schematic) \
+	    --out $(CHECK) > $(CHECK).log 2>&1 || { tail -20 $(CHECK).log; exit 1; }
+	@grep -E 'rlm|row model' $(CHECK).log | sed 's/^/$(if $(filter sch,$(CHECK_VIEW)),schematic,extracted core): /'
+	@grep '^Not a sign-off' $(CHECK).log
 
 clean:
 	rm -rf build out

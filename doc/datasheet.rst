@@ -249,7 +249,8 @@ and the ratio of the two runs' analysis times. The model15 bench repeats the
 characterisation and runs the model alone on PRBS15 (32,767 symbols after the
 8-symbol preamble, 13.1 us), with the stream played by a file source because
 ngspice looks up a PWL source from its first point at every step.
-``make model-check`` runs the model bench at one corner (CORNER, default tt).
+``make model-check`` runs the model bench at one corner (CORNER, default tt),
+on the extracted core or, with VIEW=sch, on the schematic.
 
 The model's figures below come from ``signoff sim signoff/bedpam.toml model
 model15 --samples 0`` at commit 84766e3. The transistor RLM is that of the

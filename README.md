@@ -77,7 +77,7 @@ The first runs the whole circuit on a PRBS7 stream at typical (schematic cells) 
 | `make drc`, `make lvs` | those groups of `signoff run signoff/core.toml` |
 | `make pex` | the core's extraction (build/extracted/core.spice) and the same with parallel fingers merged |
 | `make model` | the Verilog-A model compiled by OpenVAF into build/model |
-| `make model-check CORNER=tt` | the model bench at one corner: characterisation, then model and transistors on PRBS7, printing both RLMs and their difference |
+| `make model-check CORNER=tt` | the model bench at one corner, characterisation and then model and transistors on PRBS7, on the extracted core (VIEW=pex, the default for this target) or on the schematic (VIEW=sch, `signoff sim --schematic`). It prints both RLMs and their difference, each line headed by the view, and signoff's last line, which lists the cells simulated from their schematics. signoff's rows say "on the schematic" in either view, because the receivers and bias have no layout. The runs are kept in build/model/check_CORNER_VIEW |
 | `make plots` | the datasheet's plots in doc/plots and its RLM table doc/rlm_supply.rst, from runs of the extracted core at 15 process and supply corners and ss_cold, and of the model on PRBS15 (about 10 minutes with JOBS=3) |
 | `make crossings` | every bench at every crossing of benches/crossings.toml, with the skew's samples, written to doc/crossings.rst (about 35 minutes on 8 cores) |
 | `make test` | pytest |
