@@ -36,7 +36,7 @@ TRAN_NEEDS = netlist
 endif
 
 .PHONY: all netlist stim install tran optics eye test signoff layout lvs-netlist drc lvs pex plots \
-    crossings model model-check pam8-cells clean
+    crossings mismatch model model-check pam8-cells clean
 
 all: netlist stim model layout
 
@@ -196,6 +196,26 @@ crossings: netlist stim pex $(INSTALLED)
 	$(PYTHON) -m bedpam.crossings benches/crossings.toml build/crossings -o doc/crossings.rst \
 	    --sweep $(subst $(space),$(comma),$(strip $(SWEEP))) \
 	    --run "\`\`make crossings\`\` at commit $$(git rev-parse --short HEAD) (signoff sim on the extracted core with parallel fingers merged, receivers and bias schematic)"
+
+# the skew's mismatch split by block at one corner, on the schematic: for each block of
+# bedpam/mismatch.py its samples with every other cell's mismatch off, then every block's on. A
+# missed row still leaves values, so signoff's status is not used, and bedpam.mismatch fails on a
+# run that left fewer samples than it asked for. The commit is taken before the runs.
+MISMATCH_SAMPLES = 30
+
+mismatch: netlist stim $(INSTALLED)
+	rm -rf build/mismatch
+	@mkdir -p build/mismatch
+	git describe --always --dirty > build/mismatch/commit
+	$(PYTHON) -m bedpam.mismatch netlists build/xschem build/mismatch
+	for run in $$($(PYTHON) -m bedpam.mismatch runs); do \
+	    signoff sim benches/mismatch.toml skew --schematic --corner $(CORNER) --samples $(MISMATCH_SAMPLES) \
+	        -j $(JOBS) -D cells=build/mismatch/$$run --out build/mismatch/$$run/sim \
+	        > build/mismatch/$$run/sim.log 2>&1 || true; \
+	done
+	$(PYTHON) -m bedpam.mismatch table build/mismatch --corner $(CORNER) --samples $(MISMATCH_SAMPLES) \
+	    --config benches/mismatch.toml --run "make mismatch CORNER=$(CORNER)" \
+	    --commit $$(cat build/mismatch/commit) -o doc/mismatch_$(CORNER).rst
 
 comma := ,
 empty :=
