@@ -134,7 +134,8 @@ def split(folder, corner, count, blocks=BLOCKS):
                          share=variance / total))
     mean, sigma = float(np.mean(all_on)), math.sqrt(total)
     return dict(rows=rows, mean=mean, sigma=sigma, variance=total, limit=mean + 3 * sigma,
-                summed=sum(row["variance"] for row in rows), count=count, corner=corner)
+                summed=sum(row["variance"] for row in rows), added=float(np.var(sum(runs.values()), ddof=1)),
+                count=count, corner=corner)
 
 
 # tables
@@ -142,8 +143,10 @@ def split(folder, corner, count, blocks=BLOCKS):
 def table_rows(result):
     rows = [[row["block"], ", ".join(row["cells"]), f"{row['sigma']:.2f}", f"{row['variance']:.2f}",
              f"{100 * row['share']:.1f}"] for row in result["rows"]]
-    rows.append(["sum of the blocks", "", f"{math.sqrt(result['summed']):.2f}", f"{result['summed']:.2f}",
+    rows.append(["sum of the block variances", "", f"{math.sqrt(result['summed']):.2f}", f"{result['summed']:.2f}",
                  f"{100 * result['summed'] / result['variance']:.1f}"])
+    rows.append(["blocks added sample by sample", "", f"{math.sqrt(result['added']):.2f}", f"{result['added']:.2f}",
+                 f"{100 * result['added'] / result['variance']:.1f}"])
     rows.append(["all on", "every cell", f"{result['sigma']:.2f}", f"{result['variance']:.2f}", "100.0"])
     return rows
 
@@ -183,8 +186,8 @@ def render(result, command, commit, conditions):
            f"The skew bench was run at {corner} ({conditions}) with {count} fixed-seed",
            "mismatch samples, once with the mismatch of every block on, and once for each block",
            "with the mismatch of every other cell switched off by a local",
-           "``.param MC_MM_SWITCH=0`` in its netlist. A block's samples keep the draws that",
-           "the all-on run gives its devices, so its variance is its own share of the skew's.",
+           "``.param MC_MM_SWITCH=0`` in its netlist. In its own run a block's devices keep",
+           "the draws that they have in the all-on run.",
            "The figures are from the schematic view (core at its SPICE level, without the",
            f"extracted wiring), run by ``{command}`` at commit {commit}.",
            "skew_ps is the largest MSB-to-LSB mean delay difference of the bench.", "",
@@ -195,9 +198,10 @@ def render(result, command, commit, conditions):
     out += ["",
             f"With every block on, the mean is {result['mean']:.2f} ps, sigma {result['sigma']:.2f} ps and",
             f"mean plus 3 sigma {result['limit']:.2f} ps. The block variances add up to",
-            f"{result['summed']:.2f} ps^2 against {result['variance']:.2f} ps^2 with every block on.",
-            "Because skew_ps is the largest of several absolute differences, the variances",
-            "need not add exactly."]
+            f"{result['summed']:.2f} ps^2 against {result['variance']:.2f} ps^2 with every block on. Added",
+            f"sample by sample, the blocks' values have a variance of {result['added']:.2f} ps^2, which",
+            "includes the covariance between blocks. skew_ps is the largest of several absolute",
+            "differences, so it is not linear in the draws and the blocks' effects can covary."]
     return "\n".join(out) + "\n"
 
 
