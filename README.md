@@ -80,11 +80,11 @@ The first runs the whole circuit on a PRBS7 stream at typical (schematic cells) 
 | `make model-check CORNER=tt` | the model bench at one corner, characterisation and then model and transistors on PRBS7, on the extracted core (VIEW=pex, the default for this target) or on the schematic (VIEW=sch, `signoff sim --schematic`). It prints both RLMs and their difference, each line headed by the view, and signoff's last line, which lists the cells simulated from their schematics. signoff's rows say "on the schematic" in either view, because the receivers and bias have no layout. The runs are kept in build/model/check_CORNER_VIEW |
 | `make plots` | the datasheet's plots in doc/plots and its RLM table doc/rlm_supply.rst, from runs of the extracted core at 15 process and supply corners and ss_cold, and of the model on PRBS15 (about 10 minutes with JOBS=3) |
 | `make crossings` | every bench at every crossing of benches/crossings.toml, with the skew's samples, written to doc/crossings.rst (about 35 minutes on 8 cores) |
-| `make mismatch CORNER=tt` | the skew bench's mismatch split by block, on the schematic. For each block of bedpam/mismatch.py (cml_rx, cml2cmos, segdrv for both driver cells, and bias) the netlists are copied to build/mismatch/BLOCK with the mismatch of every other cell switched off, and 30 fixed-seed samples are run, then 30 more with every block's mismatch on. It prints and writes doc/mismatch_CORNER.rst, with each block's sigma, variance and share of the all-on variance, the sum of the block variances, the variance of the blocks' values added sample by sample, and the all-on mean, sigma and mean plus 3 sigma. A run that leaves fewer samples fails the target. CORNER is tt or a crossing of benches/crossings.toml |
+| `make mismatch CORNER=tt` | the skew bench's mismatch split by block, on the schematic. For each block of bedpam/mismatch.py (cml_rx, cml2cmos, segdrv for both driver cells, and bias) the netlists are copied to build/mismatch/BLOCK with the mismatch of every other cell switched off, and 30 fixed-seed samples are run, then 30 more with every block's mismatch on. It prints and writes doc/mismatch_CORNER.rst, with each block's sigma, variance and share of the all-on variance, the sum of the block variances, the variance of the blocks' values added sample by sample, and the all-on mean, sigma and mean plus 3 sigma. A run that leaves fewer samples fails the target. CORNER is tt or a crossing of benches/crossings.toml (about 8 minutes on 8 cores, 11 with other runs sharing them) |
 | `make test` | pytest |
 | `make signoff` | both sign-off runs |
 
-The schematic view of `make tran` leaves out the core's wiring, which the extraction supplies. The LSB lanes are sized against the extracted wiring, so on the schematic the MSB and LSB lanes part by about 16 ps (`make tran optics` at tt, skew_ps).
+The schematic view of `make tran` leaves out the core's wiring, which the extraction supplies. The LSB lanes are sized against the extracted wiring, so on the schematic the MSB and LSB lanes part by about 16 ps (`make tran optics` at tt, the skew between the bits of an arm).
 
 ## Documents
 
