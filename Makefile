@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = cml_rx cml2cmos segdrv_msb segdrv_lsb bias segdrv8_msb segdrv8_mid segdrv8_lsb bias8
+CELLS = cml_rx cml2cmos segdrv_msb segdrv_lsb coupling_msb coupling_lsb bias segdrv8_msb segdrv8_mid segdrv8_lsb bias8
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 STIMULI = build/stim/prbs7_2g5.inc build/stim/prbs7_3g2.inc build/stim/clock.inc build/stim/skew.inc \
     build/stim/wake.inc build/stim/lanes.inc build/stim/prbs8_2g5.inc build/stim/wake8.inc \
@@ -136,6 +136,7 @@ build/layout/core.gds: layout/core.tcl
 lvs-netlist: build/lvs/core.spice
 
 build/lvs/core.spice: spice/core.spice build/xschem/cml2cmos.spice build/xschem/segdrv_msb.spice \
+    build/xschem/coupling_msb.spice build/xschem/coupling_lsb.spice \
     build/xschem/segdrv_lsb.spice
 	@mkdir -p build/lvs
 	cat $^ > $@

@@ -1,4 +1,4 @@
-"""Edge timing of the segments: MSB-to-LSB skew and supply-induced edge displacement."""
+"""Edge timing of the segments, and the supply current of the idle and power-down states."""
 
 import argparse
 import sys
@@ -89,6 +89,49 @@ def slowest_edge(time, traces, description):
     return worst * 1e12
 
 
+RIPPLE_PERIOD = 8e-9
+
+
+def idle_state(time, traces, settle=8e-9):
+    """Supply power and the segments' distance from their nearest rail with no data at the pins.
+
+    Both are taken over the whole ripple periods after settle. The distance is
+    the largest of any segment, in percent of the rail at that instant.
+    """
+    periods = int((time[-1] - settle) // RIPPLE_PERIOD)
+    if periods < 1:
+        raise WaveformError("the idle run is shorter than one ripple period after settling")
+    window = (time >= time[-1] - periods * RIPPLE_PERIOD)
+    span = time[window]
+    power = -(traces["vdd_src"] * traces["i(vvdd)"] + traces["vdrv_src"] * traces["i(vvdrv)"])
+    mean_power = np.trapezoid(power[window], span) / (span[-1] - span[0])
+    rail = traces["vdrv"][window]
+    if np.any(rail <= 0):
+        raise WaveformError("vdrv is not up in the idle run")
+    distance = max(float(np.max(np.minimum(np.abs(traces[name][window]),
+                                           np.abs(rail - traces[name][window])) / rail))
+                   for name in SEGMENTS)
+    return mean_power * 1e3, distance * 100
+
+
+def rail_off(runs, settle=10e-9):
+    """Largest supply current of the runs, each a rail at 0 V, averaged after settle.
+
+    The magnitudes of both sources are added, so a current fed from the live rail
+    back into the dead one counts as well as one to ground.
+    """
+    worst = None
+    for time, traces in runs:
+        window = time >= settle
+        if window.sum() < 2 or time[-1] - settle <= 0:
+            raise WaveformError("the rail-off run ends before it settles")
+        span = time[window]
+        current = sum(abs(np.trapezoid(traces[name][window], span) / (span[-1] - span[0]))
+                      for name in ("i(vvdd)", "i(vvdrv)"))
+        worst = current if worst is None else max(worst, current)
+    return worst * 1e6
+
+
 def power_down(time, traces, description, tolerance=0.05):
     """Supply current while pd is high, and the time from pd falling to full swing.
 
@@ -104,7 +147,7 @@ def power_down(time, traces, description, tolerance=0.05):
     if not falls:
         raise WaveformError("pd never falls")
     pd_fall = falls[0]
-    period = 8e-9
+    period = RIPPLE_PERIOD
     periods = int((pd_fall - description["start"]) // period)
     if periods < 1:
         raise WaveformError("pd is high for less than one ripple period")
@@ -154,9 +197,23 @@ def main(argv=None):
     four = commands.add_parser("lanes", help="slowest segment edge of a run of the core alone")
     four.add_argument("raw")
     four.add_argument("--stim", required=True)
+    five = commands.add_parser("idle", help="supply power and segment levels with no data at the pins")
+    five.add_argument("raw")
+    six = commands.add_parser("railoff", help="supply current with one rail at 0 V, worst of the runs")
+    six.add_argument("raws", nargs="+")
     args = parser.parse_args(argv)
     names = list(SEGMENTS) + ["vdrv_dc"]
     try:
+        if args.command == "idle":
+            time, traces = read_raw(args.raw, list(SEGMENTS) + ["vdrv", "vdd_src", "vdrv_src", "i(vvdd)",
+                                                                "i(vvdrv)"])
+            power, distance = idle_state(time, traces)
+            report({"power_mw": power, "rail_pct": distance})
+            return 0
+        if args.command == "railoff":
+            runs = [read_raw(raw, ["i(vvdd)", "i(vvdrv)"]) for raw in args.raws]
+            report({"current_ua": rail_off(runs)})
+            return 0
         description = read_description(args.stim)
         if args.command == "pd":
             names = list(segment_names(symbol_bits(description))) + ["vdrv_dc"]

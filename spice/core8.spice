@@ -7,19 +7,19 @@
 + seg_a_msb seg_a_mid seg_a_lsb seg_b_msb seg_b_mid seg_b_lsb vdd vdrv vss
 
 * arm A
-xconv_a_msb rx_msb_p rx_msb_n cv_a_msb ib_cv0 pd vdd vdrv vss cml2cmos
+xconv_a_msb rx_msb_p rx_msb_n cv_a_msb ib_cv0 pd vdd vss cml2cmos
 xdrv_a_msb cv_a_msb seg_a_msb vdd vdrv vss segdrv8_msb
-xconv_a_mid rx_mid_p rx_mid_n cv_a_mid ib_cv1 pd vdd vdrv vss cml2cmos
+xconv_a_mid rx_mid_p rx_mid_n cv_a_mid ib_cv1 pd vdd vss cml2cmos
 xdrv_a_mid cv_a_mid seg_a_mid vdd vdrv vss segdrv8_mid
-xconv_a_lsb rx_lsb_p rx_lsb_n cv_a_lsb ib_cv2 pd vdd vdrv vss cml2cmos
+xconv_a_lsb rx_lsb_p rx_lsb_n cv_a_lsb ib_cv2 pd vdd vss cml2cmos
 xdrv_a_lsb cv_a_lsb seg_a_lsb vdd vdrv vss segdrv8_lsb
 
 * arm B, inputs swapped for the complement
-xconv_b_msb rx_msb_n rx_msb_p cv_b_msb ib_cv3 pd vdd vdrv vss cml2cmos
+xconv_b_msb rx_msb_n rx_msb_p cv_b_msb ib_cv3 pd vdd vss cml2cmos
 xdrv_b_msb cv_b_msb seg_b_msb vdd vdrv vss segdrv8_msb
-xconv_b_mid rx_mid_n rx_mid_p cv_b_mid ib_cv4 pd vdd vdrv vss cml2cmos
+xconv_b_mid rx_mid_n rx_mid_p cv_b_mid ib_cv4 pd vdd vss cml2cmos
 xdrv_b_mid cv_b_mid seg_b_mid vdd vdrv vss segdrv8_mid
-xconv_b_lsb rx_lsb_n rx_lsb_p cv_b_lsb ib_cv5 pd vdd vdrv vss cml2cmos
+xconv_b_lsb rx_lsb_n rx_lsb_p cv_b_lsb ib_cv5 pd vdd vss cml2cmos
 xdrv_b_lsb cv_b_lsb seg_b_lsb vdd vdrv vss segdrv8_lsb
 
 * converter to driver

@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 280 600 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l2 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {small drive into the feedback inverter keeps rise and fall even over corners} 360 640 0 0 0.2 0.2 {}
+T {6.4/0.3, 2.4 mV offset sigma at a small load on the receiver} 360 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=M2
 W=6.4
 L=0.3
@@ -81,8 +81,8 @@ C {devices/lab_pin.sym} 740 270 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 740 300 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {matched to m3, diode node near the trip point at tt} 780 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 850 0 0 {name=M5
-W=32
-L=0.5
+W=45.28
+L=0.7
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -98,10 +98,10 @@ C {devices/lab_pin.sym} 480 850 0 0 {name=l17 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 520 820 0 0 {name=l18 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 520 880 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 850 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {tail 0.16 mA at 8x the 20 uA bias} 560 890 0 0 0.2 0.2 {}
+T {tail 0.16 mA at 8x the 20 uA bias, l 0.7 for mirror matching} 560 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 850 0 0 {name=M6
-W=4
-L=0.5
+W=5.66
+L=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -157,8 +157,8 @@ C {devices/lab_pin.sym} 1120 270 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 300 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {lvt, 0.26 mA crowbar at tt} 1160 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 600 0 0 {name=M9
-W=2.5
-L=0.15
+W=5
+L=0.3
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 1080 600 0 0 {name=l33 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 1120 570 0 0 {name=l34 sig_type=std_logic lab=fbout}
 C {devices/lab_pin.sym} 1120 630 0 0 {name=l35 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 1120 600 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {2.5 um, ratio 4.8 with m8: sets the cold-to-hot rise/fall balance of the extracted lane} 1160 640 0 0 0.2 0.2 {}
+T {5/0.3: twice the area for matching, same strength as 2.5/0.15} 1160 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 850 0 0 {name=M10
 W=8
 L=0.15
@@ -230,12 +230,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l45 sig_type=std_logic lab=fbout}
 C {devices/lab_pin.sym} 1720 330 0 0 {name=l46 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1720 270 0 0 {name=l47 sig_type=std_logic lab=out_head}
-C {devices/lab_pin.sym} 1720 300 0 0 {name=l48 sig_type=std_logic lab=vdrv}
-T {ratio with m13 trimmed for equal rise and fall} 1760 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1720 300 0 0 {name=l48 sig_type=std_logic lab=vdd}
+T {ratio with m13 trimmed for equal rise and fall, well on vdd} 1760 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 600 0 0 {name=M13
-W=4.4
-L=0.15
-nf=1
+W=8.8
+L=0.3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 1680 600 0 0 {name=l49 sig_type=std_logic lab=fbout}
 C {devices/lab_pin.sym} 1720 570 0 0 {name=l50 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1720 630 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 600 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {standard vt, slower when cold, cancels the rise-fall drift} 1760 640 0 0 0.2 0.2 {}
+T {8.8/0.3: twice the area of 4.4/0.15 for matching} 1760 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 300 0 0 {name=M14
 W=1
 L=0.15
@@ -305,7 +305,6 @@ C {devices/opin.sym} -600 180 0 0 {name=p3 lab=out}
 C {devices/ipin.sym} -600 220 0 0 {name=p4 lab=ibias}
 C {devices/ipin.sym} -600 260 0 0 {name=p5 lab=pd}
 C {devices/iopin.sym} -600 300 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -600 380 0 0 {name=p8 lab=vdrv}
 C {devices/iopin.sym} -600 340 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 100 0 0 {name=M16
 L=0.15
@@ -324,6 +323,25 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l90 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1720 130 0 0 {name=l91 sig_type=std_logic lab=out_head}
 C {devices/lab_pin.sym} 1720 70 0 0 {name=l92 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1720 100 0 0 {name=l93 sig_type=std_logic lab=vdrv}
+C {devices/lab_pin.sym} 1720 100 0 0 {name=l93 sig_type=std_logic lab=vdd}
 T {header off in power-down, m12 leaks 3 uA at ff_hot} 1760 140 0 0 0.2 0.2 {}
-T {n-wells of m12 and m16 on vdrv: a higher vdrv slows the rising output, which the final stage speeds} 1760 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 850 0 0 {name=M17
+L=0.7
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 850 0 0 {name=l94 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 820 820 0 0 {name=l95 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 820 880 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 850 0 0 {name=l97 sig_type=std_logic lab=vss}
+T {18 uA bleed: with no data the output rests low; the a/b coupling cancels the offset} 860 890 0 0 0.2 0.2 {}

@@ -37,29 +37,29 @@ C {devices/lab_pin.sym} 0 -270 0 0 {name=l7 sig_type=std_logic lab=centre_tap}
 C {devices/lab_pin.sym} 0 -210 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {1.8 pF centre tap decoupling} -20 -195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 -600 0 0 {name=R3
-W=2.85
-L=7.5
+W=5.7
+L=15
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 500 -630 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 -570 0 0 {name=l10 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 480 -600 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {1 kohm, 0.5 V drop at half the tail, wide for matching} 480 -555 0 0 0.2 0.2 {}
+T {1 kohm, 0.5 V drop at half the tail, 85 um2 for matching} 480 -555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 -600 0 0 {name=R4
-W=2.85
-L=7.5
+W=5.7
+L=15
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 900 -630 0 0 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 900 -570 0 0 {name=l13 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {1 kohm, 0.5 V drop at half the tail, wide for matching} 880 -555 0 0 0.2 0.2 {}
+T {1 kohm, 0.5 V drop at half the tail, 85 um2 for matching} 880 -555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -420 0 0 {name=M1
-L=0.2
-W=24
-nf=4
+L=0.4
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -74,11 +74,11 @@ C {devices/lab_pin.sym} 480 -420 0 0 {name=l15 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 520 -450 0 0 {name=l16 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 520 -390 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 520 -420 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {w l 4.8 um2 for 1.5 mV offset sigma} 480 -375 0 0 0.2 0.2 {}
+T {48/0.4, 19 um2: 1.2 mV offset sigma, at 0.5 GHz less bandwidth than 24/0.2} 480 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -420 0 0 {name=M2
-L=0.2
-W=24
-nf=4
+L=0.4
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 880 -420 0 0 {name=l19 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 920 -450 0 0 {name=l20 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 920 -390 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 920 -420 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {w l 4.8 um2 for 1.5 mV offset sigma} 880 -375 0 0 0.2 0.2 {}
+T {48/0.4, 19 um2: 1.2 mV offset sigma, at 0.5 GHz less bandwidth than 24/0.2} 880 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -240 0 0 {name=M3
 L=1
 W=4

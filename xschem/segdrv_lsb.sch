@@ -5,14 +5,16 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} 40 -300 0 0 {name=p1 lab=in}
-C {devices/opin.sym} 120 -300 0 0 {name=p2 lab=out}
-C {devices/iopin.sym} 40 -260 0 0 {name=p3 lab=vdd}
-C {devices/iopin.sym} 40 -230 0 0 {name=p4 lab=vdrv}
-C {devices/iopin.sym} 40 -200 0 0 {name=p5 lab=vss}
+C {devices/opin.sym} 120 -270 0 0 {name=p2 lab=out}
+C {devices/opin.sym} 120 -240 0 0 {name=p3 lab=stage1}
+C {devices/iopin.sym} 40 -210 0 0 {name=p4 lab=stage3}
+C {devices/iopin.sym} 40 -180 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} 40 -150 0 0 {name=p6 lab=vdrv}
+C {devices/iopin.sym} 40 -120 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -130 0 0 {name=MP1
-W=3.75
-L=0.18
-nf=1
+W=5.75
+L=0.36
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -24,10 +26,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+C {devices/lab_pin.sym} 280 -130 0 0 {name=l1 lab=in}
+C {devices/lab_pin.sym} 320 -160 0 1 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} 320 -130 0 1 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 320 -100 0 1 {name=l4 lab=stage1}
+T {5/8 of the msb fingers, same finger width, w and l doubled for 1.1 mV offset sigma} 220 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 30 0 0 {name=MN1
-W=1.71
-L=0.15
-nf=1
+W=2.625
+L=0.3
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -39,19 +46,134 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 -130 0 0 {name=l1 lab=in}
-C {devices/lab_pin.sym} 320 -160 0 1 {name=l2 lab=vdd}
-C {devices/lab_pin.sym} 320 -130 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 320 -100 0 1 {name=l4 lab=stage1}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l5 lab=in}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l6 lab=stage1}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 60 0 1 {name=l8 lab=vss}
-T {0.82 x msb: the extracted wiring does not scale with the load} 220 -240 0 0 0.2 0.2 {}
-T {0.82 x msb, one finger} 220 90 0 0 0.2 0.2 {}
+T {5/8 of the msb fingers, same finger width, w and l doubled for matching, trip near the converter midpoint} 220 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -130 0 0 {name=MP2
-W=11.9
+W=10.625
 L=0.18
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -130 0 0 {name=l9 lab=stage1}
+C {devices/lab_pin.sym} 620 -160 0 1 {name=l10 lab=vdd}
+C {devices/lab_pin.sym} 620 -130 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 620 -100 0 1 {name=l12 lab=stage2}
+T {5/8 of the msb fingers, same finger width, on vdd, well on its source} 520 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 30 0 0 {name=MN2
+W=5.75
+L=0.15
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 30 0 0 {name=l13 lab=stage1}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l14 lab=stage2}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 620 60 0 1 {name=l16 lab=vss}
+T {5/8 of the msb fingers, same finger width, fan-out 3.5 into stage 3} 520 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -130 0 0 {name=MP3
+W=32
+L=0.18
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 880 -130 0 0 {name=l17 lab=stage2}
+C {devices/lab_pin.sym} 920 -160 0 1 {name=l18 lab=vdrv}
+C {devices/lab_pin.sym} 920 -130 0 1 {name=l19 lab=vdrv}
+C {devices/lab_pin.sym} 920 -100 0 1 {name=l20 lab=stage3}
+T {5/8 of the msb fingers, same finger width, crossing to vdrv: gate swings to vdd, source and well on vdrv} 820 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 30 0 0 {name=MN3
+W=9.85
+L=0.15
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 880 30 0 0 {name=l21 lab=stage2}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l22 lab=stage3}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 920 60 0 1 {name=l24 lab=vss}
+T {5/8 of the msb fingers, same finger width, 0.78 of a balanced width, centres the split-supply duty cycle} 820 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -130 0 0 {name=MP4
+W=56.25
+L=0.18
+nf=15
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 -130 0 0 {name=l25 lab=stage3}
+C {devices/lab_pin.sym} 1220 -160 0 1 {name=l26 lab=vdrv}
+C {devices/lab_pin.sym} 1220 -130 0 1 {name=l27 lab=vdrv}
+C {devices/lab_pin.sym} 1220 -100 0 1 {name=l28 lab=out}
+T {5/8 of the msb fingers, same finger width, standard vt once the gate swings to vdrv, sized with mn4 for equal delays} 1120 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 30 0 0 {name=MN4
+W=19.7
+L=0.15
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 30 0 0 {name=l29 lab=stage3}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l30 lab=out}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 1220 60 0 1 {name=l32 lab=vss}
+T {5/8 of the msb fingers, same finger width, edges near 35 ps into the segment at tt} 1120 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MPD
+W=2.3
+L=0.36
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -64,10 +186,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 600 30 0 0 {name=MN2
-W=5.92
-L=0.15
-nf=1
+C {devices/lab_pin.sym} 280 300 0 0 {name=l33 lab=in}
+C {devices/lab_pin.sym} 320 270 0 1 {name=l34 lab=vdd}
+C {devices/lab_pin.sym} 320 300 0 1 {name=l35 lab=vdd}
+C {devices/lab_pin.sym} 320 330 0 1 {name=l36 lab=dummy}
+T {dummy inverter, unloaded: evens the two converters' loads, 2 fingers trim the bits at tt} 220 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 460 0 0 {name=MND
+W=1.05
+L=0.3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -79,131 +206,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 -130 0 0 {name=l9 lab=stage1}
-C {devices/lab_pin.sym} 620 -160 0 1 {name=l10 lab=vdd}
-C {devices/lab_pin.sym} 620 -130 0 1 {name=l11 lab=vdrv}
-C {devices/lab_pin.sym} 620 -100 0 1 {name=l12 lab=stage2}
-C {devices/lab_pin.sym} 580 30 0 0 {name=l13 lab=stage1}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l14 lab=stage2}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 620 60 0 1 {name=l16 lab=vss}
-T {0.7 x msb, n-well on vdrv as in msb} 520 -240 0 0 0.2 0.2 {}
-T {0.64 x msb, evens the lsb delay on the extracted core} 520 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -130 0 0 {name=MP3
-W=31.4
-L=0.18
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 900 30 0 0 {name=MN3
-W=11.75
-L=0.15
-nf=3
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 880 -130 0 0 {name=l17 lab=stage2}
-C {devices/lab_pin.sym} 920 -160 0 1 {name=l18 lab=vdd}
-C {devices/lab_pin.sym} 920 -130 0 1 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} 920 -100 0 1 {name=l20 lab=stage3}
-C {devices/lab_pin.sym} 880 30 0 0 {name=l21 lab=stage2}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l22 lab=stage3}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 920 60 0 1 {name=l24 lab=vss}
-T {0.61 x msb, evens the lsb delay on the extracted core} 820 -240 0 0 0.2 0.2 {}
-T {0.58 x msb, wider fingers track msb delay} 820 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -130 0 0 {name=MP4
-W=90.15
-L=0.18
-nf=17
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 30 0 0 {name=MN4
-W=18.32
-L=0.15
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1180 -130 0 0 {name=l25 lab=stage3}
-C {devices/lab_pin.sym} 1220 -160 0 1 {name=l26 lab=vdrv}
-C {devices/lab_pin.sym} 1220 -130 0 1 {name=l27 lab=vdrv}
-C {devices/lab_pin.sym} 1220 -100 0 1 {name=l28 lab=out}
-C {devices/lab_pin.sym} 1180 30 0 0 {name=l29 lab=stage3}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l30 lab=out}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 1220 60 0 1 {name=l32 lab=vss}
-T {0.61 x msb, hvt at l 0.18 for split-supply leakage} 1120 -240 0 0 0.2 0.2 {}
-T {0.58 x msb, wider fingers track msb delay} 1120 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MPD
-W=0.96
-L=0.18
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l900 lab=in}
-C {devices/lab_pin.sym} 320 370 0 0 {name=l901 lab=vdd}
-C {devices/lab_pin.sym} 320 430 0 0 {name=l902 lab=vdd}
-C {devices/lab_pin.sym} 320 400 0 0 {name=l903 lab=vdd}
-T {dummy gate, matches the converter's msb and lsb delays} 340 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MND
-W=0.44
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 280 600 0 0 {name=l910 lab=in}
-C {devices/lab_pin.sym} 320 570 0 0 {name=l911 lab=vss}
-C {devices/lab_pin.sym} 320 630 0 0 {name=l912 lab=vss}
-C {devices/lab_pin.sym} 320 600 0 0 {name=l913 lab=vss}
-T {dummy gate, matches the converter's msb and lsb delays} 340 640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 280 460 0 0 {name=l37 lab=in}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l38 lab=dummy}
+C {devices/lab_pin.sym} 320 460 0 1 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 320 490 0 1 {name=l40 lab=vss}
+T {stage-1 finger, output left open} 220 520 0 0 0.2 0.2 {}

@@ -5,14 +5,16 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} 40 -300 0 0 {name=p1 lab=in}
-C {devices/opin.sym} 120 -300 0 0 {name=p2 lab=out}
-C {devices/iopin.sym} 40 -260 0 0 {name=p3 lab=vdd}
-C {devices/iopin.sym} 40 -230 0 0 {name=p4 lab=vdrv}
-C {devices/iopin.sym} 40 -200 0 0 {name=p5 lab=vss}
+C {devices/opin.sym} 120 -270 0 0 {name=p2 lab=out}
+C {devices/opin.sym} 120 -240 0 0 {name=p3 lab=stage1}
+C {devices/iopin.sym} 40 -210 0 0 {name=p4 lab=stage3}
+C {devices/iopin.sym} 40 -180 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} 40 -150 0 0 {name=p6 lab=vdrv}
+C {devices/iopin.sym} 40 -120 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -130 0 0 {name=MP1
-W=4.6
-L=0.18
-nf=2
+W=9.2
+L=0.36
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -22,37 +24,37 @@ nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 300 30 0 0 {name=MN1
-W=2.1
-L=0.15
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 280 -130 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 320 -160 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l4 lab=stage1}
+T {w and l doubled for 1.1 mV offset sigma} 220 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 30 0 0 {name=MN1
+W=4.2
+L=0.3
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l5 lab=in}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l6 lab=stage1}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 60 0 1 {name=l8 lab=vss}
-T {4.6 um trims the rise/fall delay balance} 220 -240 0 0 0.2 0.2 {}
-T {2.1 um in 2 fingers, area set by delay mismatch} 220 90 0 0 0.2 0.2 {}
+T {w and l doubled for matching, trip near the converter midpoint} 220 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -130 0 0 {name=MP2
 W=17
 L=0.18
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -62,37 +64,37 @@ nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 600 30 0 0 {name=MN2
-W=9.25
-L=0.15
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 580 -130 0 0 {name=l9 lab=stage1}
 C {devices/lab_pin.sym} 620 -160 0 1 {name=l10 lab=vdd}
-C {devices/lab_pin.sym} 620 -130 0 1 {name=l11 lab=vdrv}
+C {devices/lab_pin.sym} 620 -130 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l12 lab=stage2}
+T {on vdd, well on its source} 520 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 30 0 0 {name=MN2
+W=9.2
+L=0.15
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
 C {devices/lab_pin.sym} 580 30 0 0 {name=l13 lab=stage1}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l14 lab=stage2}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 620 60 0 1 {name=l16 lab=vss}
-T {17 um, n-well on vdrv: a higher vdrv slows the rise that the final stage speeds} 520 -240 0 0 0.2 0.2 {}
-T {9.25 um, fan-out near 3 into the larger stage 3} 520 90 0 0 0.2 0.2 {}
+T {fan-out 3.5 into stage 3} 520 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -130 0 0 {name=MP3
-W=51.4
+W=51.2
 L=0.18
-nf=15
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -104,10 +106,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+C {devices/lab_pin.sym} 880 -130 0 0 {name=l17 lab=stage2}
+C {devices/lab_pin.sym} 920 -160 0 1 {name=l18 lab=vdrv}
+C {devices/lab_pin.sym} 920 -130 0 1 {name=l19 lab=vdrv}
+C {devices/lab_pin.sym} 920 -100 0 1 {name=l20 lab=stage3}
+T {crossing to vdrv: gate swings to vdd, source and well on vdrv} 820 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 30 0 0 {name=MN3
-W=20.2
+W=15.76
 L=0.15
-nf=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -119,20 +126,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 880 -130 0 0 {name=l17 lab=stage2}
-C {devices/lab_pin.sym} 920 -160 0 1 {name=l18 lab=vdd}
-C {devices/lab_pin.sym} 920 -130 0 1 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} 920 -100 0 1 {name=l20 lab=stage3}
 C {devices/lab_pin.sym} 880 30 0 0 {name=l21 lab=stage2}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l22 lab=stage3}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 920 60 0 1 {name=l24 lab=vss}
-T {51.4 um, a sharp final-gate edge; width sets the cold-to-hot rise/fall balance after extraction} 820 -240 0 0 0.2 0.2 {}
-T {20.2 um centres rise against fall on the extracted core} 820 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -130 0 0 {name=MP4
-W=147.6
+T {0.78 of a balanced width, centres the split-supply duty cycle} 820 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -130 0 0 {name=MP4
+W=90
 L=0.18
-nf=40
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,31 +143,31 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 30 0 0 {name=MN4
-W=31.5
-L=0.15
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1180 -130 0 0 {name=l25 lab=stage3}
 C {devices/lab_pin.sym} 1220 -160 0 1 {name=l26 lab=vdrv}
 C {devices/lab_pin.sym} 1220 -130 0 1 {name=l27 lab=vdrv}
 C {devices/lab_pin.sym} 1220 -100 0 1 {name=l28 lab=out}
+T {standard vt once the gate swings to vdrv, sized with mn4 for equal delays} 1120 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 30 0 0 {name=MN4
+W=31.52
+L=0.15
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
 C {devices/lab_pin.sym} 1180 30 0 0 {name=l29 lab=stage3}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l30 lab=out}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1220 60 0 1 {name=l32 lab=vss}
-T {hvt at l 0.18 keeps the power-down leakage low with vdd below vdrv, 147.6 um for the ss rise edge} 1120 -240 0 0 0.2 0.2 {}
-T {31.5 um for the 20-80% fall into 258 fF} 1120 90 0 0 0.2 0.2 {}
+T {edges near 35 ps into the segment at tt} 1120 90 0 0 0.2 0.2 {}
