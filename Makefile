@@ -18,7 +18,8 @@ RES ?= nom
 CAP ?= nom
 VIEW ?= sch
 LENGTHS ?= 988,512
-RUN = $(CORNER)_$(subst -,m,$(TEMP))_$(VIEW)
+# a schematic run keeps the plain name (out/ss_m40.raw), and other views add theirs
+RUN = $(CORNER)_$(subst -,m,$(TEMP))$(if $(filter pex,$(VIEW)),_pex)
 RAW ?= out/$(RUN).raw
 JOBS ?= 8
 

@@ -16,10 +16,12 @@ BLOCKS = {
     "cml_rx": ("cml_rx",),
     "cml2cmos": ("cml2cmos",),
     "segdrv": ("segdrv_msb", "segdrv_lsb"),
+    "coupling": ("coupling_msb", "coupling_lsb"),
     "bias": ("bias",),
 }
 ALL_ON = "all"
 ROW = "skew_each_sample"
+SHUFFLE_SEED = 1
 SWITCH_OFF = ".param MC_MM_SWITCH=0"
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 
@@ -133,9 +135,22 @@ def split(folder, corner, count, blocks=BLOCKS):
         rows.append(dict(block=block, cells=blocks[block], sigma=math.sqrt(variance), variance=variance,
                          share=variance / total))
     mean, sigma = float(np.mean(all_on)), math.sqrt(total)
+    added = sum(runs.values())
+
+    # the blocks keep their all-on draws only if their sum follows the all-on samples one by one;
+    # shuffled block samples are the control, which should show no such link
+    generator = np.random.default_rng(SHUFFLE_SEED)
+    shuffled = sum(generator.permutation(values) for values in runs.values())
     return dict(rows=rows, mean=mean, sigma=sigma, variance=total, limit=mean + 3 * sigma,
-                summed=sum(row["variance"] for row in rows), added=float(np.var(sum(runs.values()), ddof=1)),
+                summed=sum(row["variance"] for row in rows), added=float(np.var(added, ddof=1)),
+                correlation=correlation(added, all_on), shuffled=correlation(shuffled, all_on),
                 count=count, corner=corner)
+
+
+def correlation(first, second):
+    if np.ptp(first) == 0 or np.ptp(second) == 0:
+        raise MismatchError("a set of samples has no spread, so its correlation is undefined")
+    return float(np.corrcoef(first, second)[0, 1])
 
 
 # tables
@@ -159,7 +174,9 @@ def text(result):
     widths = [max(len(row[column]) for row in rows) for column in range(len(HEADER))]
     lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     lines += ["", f"all on: mean {result['mean']:.2f} ps, sigma {result['sigma']:.2f} ps, "
-                  f"mean + 3 sigma {result['limit']:.2f} ps ({result['count']} samples at {result['corner']})"]
+                  f"mean + 3 sigma {result['limit']:.2f} ps ({result['count']} samples at {result['corner']})",
+              f"correlation of the blocks' sum with the all-on samples: {result['correlation']:.2f} "
+              f"(blocks' samples shuffled: {result['shuffled']:.2f})"]
     return "\n".join(lines) + "\n"
 
 
@@ -201,7 +218,11 @@ def render(result, command, commit, conditions):
             f"{result['summed']:.2f} ps^2 against {result['variance']:.2f} ps^2 with every block on. Added",
             f"sample by sample, the blocks' values have a variance of {result['added']:.2f} ps^2, which",
             "includes the covariance between blocks. skew_ps is the largest of several absolute",
-            "differences, so it is not linear in the draws and the blocks' effects can covary."]
+            "differences, so it is not linear in the draws and the blocks' effects can covary.", "",
+            f"Sample by sample, the blocks' sum has a correlation of {result['correlation']:.2f} with the",
+            f"all-on samples, and {result['shuffled']:.2f} when each block's samples are shuffled first",
+            f"(seed {SHUFFLE_SEED}). A block's devices keep their all-on draws in its own run only if the",
+            "first figure is high and the second near zero."]
     return "\n".join(out) + "\n"
 
 

@@ -336,6 +336,26 @@ def matched_edges(time, values, bits, description, threshold):
     return dict(zip(changes.tolist(), instants))
 
 
+def preshoot(time, values, rail, edges, bits, window):
+    """Largest move of a segment past the rail it is leaving, in the window before each of its edges.
+
+    The final inverter's gate-drain capacitance couples its input edge to the
+    segment before the inverter conducts, so a rising segment first dips below
+    ground and a falling one first rises above vdrv.
+    """
+    worst = 0.0
+    for index, instant in edges.items():
+        span = (time >= instant - window) & (time <= instant)
+        if not np.any(span):
+            continue
+        if bits[index] == 1:
+            excursion = -values[span]
+        else:
+            excursion = values[span] - rail[span]
+        worst = max(worst, float(excursion.max()))
+    return worst
+
+
 # the figures of a PRBS run
 
 def analyse(time, traces, description, lengths_um=LENGTHS_UM):
@@ -382,15 +402,20 @@ def analyse(time, traces, description, lengths_um=LENGTHS_UM):
     # skew and edge jitter at half the DC rail, against the nominal boundaries
     bits = lane_bits(description["symbols"], width)
     delays = {}
+    shoots = []
     for name in names:
         try:
             edges = matched_edges(time, segments[name], bits[name], description, 0.5 * vdrv_dc)
         except WaveformError as error:
-            print(f"optics: {name}: {error}, so no skew or jitter", file=sys.stderr)
+            print(f"optics: {name}: {error}, so no skew, jitter or pre-shoot", file=sys.stderr)
             delays = None
+            shoots = [math.nan] * len(names)
             break
         delays[name] = np.array([instant - (description["start"] + index * unit)
                                  for index, instant in edges.items() if index >= description["preamble"]])
+        counted_edges = {index: instant for index, instant in edges.items() if index >= description["preamble"]}
+        shoots.append(1e3 * preshoot(time, segments[name], traces["vdrv"], counted_edges,
+                                     bits[name], 0.5 * unit))
     if delays:
         figures["skew_ps"] = 1e12 * max(
             abs(delays[f"seg_{arm}_{first}"].mean() - delays[f"seg_{arm}_{second}"].mean())
@@ -399,6 +424,7 @@ def analyse(time, traces, description, lengths_um=LENGTHS_UM):
     else:
         figures["skew_ps"] = math.nan
         figures["jitter_pp_ps"] = [math.nan] * len(names)
+    figures["preshoot_mv"] = shoots
 
     # pins and power, where the run saved them
     if "msb_p" in traces:
@@ -473,8 +499,9 @@ def table(raw, figures, description, lengths_um=LENGTHS_UM):
         + [[name, _number(rise, 1), _number(fall, 1)]
            for name, rise, fall in zip(names, figures["rise_ps"], figures["fall_ps"])],
         [("skew between the bits of an arm (ps)", _number(figures["skew_ps"], 1))],
-        [["segment", "edge jitter p-p (ps)"]]
-        + [[name, _number(jitter, 1)] for name, jitter in zip(names, figures["jitter_pp_ps"])],
+        [["segment", "edge jitter p-p (ps)", "pre-shoot past its rail (mV)"]]
+        + [[name, _number(jitter, 1), _number(shoot, 1)]
+           for name, jitter, shoot in zip(names, figures["jitter_pp_ps"], figures["preshoot_mv"])],
         ([("smallest pin amplitude, differential (mV)", _number(figures["vin_mv"], 1))]
          if "vin_mv" in figures else [])
         + ([("power from vdd and vdrv (mW)", _number(figures["power_mw"], 2))] if "power_mw" in figures else []),

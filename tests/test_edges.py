@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from bedpam import edges, optics
@@ -191,3 +192,63 @@ def test_ripple_refuses_pam8(tmp_path, capsys):
     raw, stim = prbs_run(tmp_path, [0, 7] * 24, power=False, width=3)
     assert edges.main(["ripple", str(raw), str(raw), "--stim", str(stim)]) == 1
     assert "PAM-4 runs only" in capsys.readouterr().err
+
+
+# idle state and rail-off current
+
+def idle_traces(time, levels, rail=1.8, power_w=8e-3, vdd=1.8):
+    traces = {name: np.full_like(time, level) for name, level in levels.items()}
+    traces["vdrv"] = np.full_like(time, rail)
+    traces["vdd_src"] = np.full_like(time, vdd)
+    traces["vdrv_src"] = np.full_like(time, rail)
+    traces["i(vvdd)"] = np.full_like(time, -power_w / vdd)
+    traces["i(vvdrv)"] = np.zeros_like(time)
+    return traces
+
+
+def test_idle_power_and_rest_levels_known():
+    time = np.linspace(0, 40e-9, 4001)
+    levels = {"seg_a_msb": 0.0, "seg_a_lsb": 0.09, "seg_b_msb": 1.8, "seg_b_lsb": 1.62}
+    power, distance = edges.idle_state(time, idle_traces(time, levels))
+    assert power == pytest.approx(8.0, rel=1e-6)
+    assert distance == pytest.approx(10.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.9), (0.9, 0.2)])
+def test_idle_takes_the_segment_furthest_from_a_rail(first, second):
+    time = np.linspace(0, 40e-9, 4001)
+    levels = {"seg_a_msb": first, "seg_a_lsb": 0.0, "seg_b_msb": second, "seg_b_lsb": 1.8}
+    assert edges.idle_state(time, idle_traces(time, levels))[1] == pytest.approx(50.0, rel=1e-6)
+
+
+def test_idle_too_short_fails():
+    time = np.linspace(0, 12e-9, 1201)
+    levels = {name: 0.0 for name in optics.SEGMENTS}
+    with pytest.raises(optics.WaveformError, match="shorter than one ripple period"):
+        edges.idle_state(time, idle_traces(time, levels))
+
+
+def rail_off_run(vdd_amps, vdrv_amps):
+    time = np.linspace(0, 20e-9, 2001)
+    return time, {"i(vvdd)": np.full_like(time, vdd_amps), "i(vvdrv)": np.full_like(time, vdrv_amps)}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_rail_off_takes_the_worst_run(order):
+    runs = [rail_off_run(-2e-6, 0.0), rail_off_run(1e-6, -4e-6)]
+    assert edges.rail_off([runs[index] for index in order]) == pytest.approx(5.0)
+
+
+def test_rail_off_command_reads_both_runs(tmp_path, capsys):
+    paths = []
+    for name, amps in (("vdrv", -3e-6), ("vdd", -1e-9)):
+        time, traces = rail_off_run(amps, 0.0)
+        paths.append(tmp_path / f"railoff_{name}.raw")
+        write_raw(paths[-1], time, traces)
+    assert edges.main(["railoff", *map(str, paths)]) == 0
+    assert capsys.readouterr().out == "current_ua = 3\n"
+
+
+def test_rail_off_missing_run_fails(tmp_path, capsys):
+    assert edges.main(["railoff", str(tmp_path / "railoff_vdd.raw")]) == 1
+    assert "no such raw file" in capsys.readouterr().err

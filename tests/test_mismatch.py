@@ -39,7 +39,7 @@ def runs(folder, sigmas, all_on=4.0, corner="tt"):
     return folder
 
 
-SIGMAS = {"cml_rx": 3.0, "cml2cmos": 1.0, "segdrv": 2.0, "bias": 0.5}
+SIGMAS = {"cml_rx": 3.0, "cml2cmos": 1.0, "segdrv": 2.0, "coupling": 0.5, "bias": 0.5}
 
 
 def test_known_sigmas_and_shares(tmp_path):
@@ -53,14 +53,14 @@ def test_known_sigmas_and_shares(tmp_path):
     assert result["mean"] == pytest.approx(20.0)
     assert result["sigma"] == pytest.approx(4.0)
     assert result["limit"] == pytest.approx(32.0)
-    assert result["summed"] == pytest.approx(14.25)
+    assert result["summed"] == pytest.approx(14.5)
 
 
 def test_table_and_record(tmp_path):
     result = mismatch.split(runs(tmp_path, SIGMAS), "tt", COUNT)
     printed = mismatch.text(result)
     assert re.search(r"^segdrv +segdrv_msb, segdrv_lsb +2\.00 +4\.00 +25\.0$", printed, re.M)
-    assert re.search(r"^sum of the block variances +3\.77 +14\.25 +89\.1$", printed, re.M)
+    assert re.search(r"^sum of the block variances +3\.81 +14\.50 +90\.6$", printed, re.M)
     assert "mean + 3 sigma 32.00 ps (30 samples at tt)" in printed
     document = mismatch.render(result, "make mismatch CORNER=tt", "abc1234", "tt, vdd 1.8 V, vdrv 1.8 V, 27 C")
     first = document.splitlines()[0]
@@ -77,6 +77,23 @@ def test_blocks_that_covary_add_sample_by_sample(tmp_path):
     assert result["summed"] == pytest.approx(10.0)
     assert result["added"] == pytest.approx(16.0)
     assert re.search(r"^blocks added sample by sample +4\.00 +16\.00 +100\.0$", mismatch.text(result), re.M)
+    assert result["correlation"] == pytest.approx(1.0)
+    assert abs(result["shuffled"]) < 0.6
+    assert "all-on samples: 1.00 (blocks' samples shuffled:" in mismatch.text(result)
+
+
+def test_blocks_drawn_apart_from_the_all_on_run_do_not_correlate(tmp_path):
+    for seed, (run, sigma) in enumerate((("cml_rx", 3.0), ("bias", 1.0), (mismatch.ALL_ON, 4.0))):
+        write_values(values_file(tmp_path, run), samples(sigma, seed=10 + seed))
+    result = mismatch.split(tmp_path, "tt", COUNT, {"cml_rx": ("cml_rx",), "bias": ("bias",)})
+    assert abs(result["correlation"]) < 0.6
+
+
+def test_blocks_with_no_spread_fail(tmp_path):
+    for run in ("cml_rx", mismatch.ALL_ON):
+        write_values(values_file(tmp_path, run), samples(0.0) if run == "cml_rx" else samples(4.0))
+    with pytest.raises(mismatch.MismatchError, match="no spread"):
+        mismatch.split(tmp_path, "tt", COUNT, {"cml_rx": ("cml_rx",)})
 
 
 @pytest.mark.parametrize("larger, smaller", [("cml_rx", "bias"), ("bias", "cml_rx")])

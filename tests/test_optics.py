@@ -438,7 +438,7 @@ def test_pam8_command_prints_its_figures(tmp_path, stream8, capsys):
         if name not in names:
             names.append(name)
     assert names == ["levels", "step_ratio", "symbol_errors", "eye_opening", "eye_delay_ps", "swing_pct",
-                     "rise_ps", "fall_ps", "skew_ps", "jitter_pp_ps", "vin_mv", "power_mw"]
+                     "rise_ps", "fall_ps", "skew_ps", "jitter_pp_ps", "preshoot_mv", "vin_mv", "power_mw"]
     assert printed.count("levels = ") == 8
     assert printed.count("rise_ps = ") == printed.count("fall_ps = ") == 6
     assert "symbol_errors = 0\n" in printed
@@ -604,3 +604,38 @@ def test_density_image_of_a_prbs15_run():
     middle = counts[counts.shape[0] // 2]
     levels = ideal_levels(988, 512, 1.8)
     assert list(np.nonzero(middle)[0]) == sorted(int(level * counts.shape[1]) for level in levels)
+
+
+# pre-shoot ahead of an edge
+
+def shoot_wave(dip, after=False):
+    time = np.arange(0, 2e-9, 1e-12)
+    values = np.where(time < 1e-9, 0.0, 1.8)
+    at = 0.95e-9 if not after else 1.2e-9
+    values = values - dip * np.exp(-((time - at) / 20e-12) ** 2) * (1 if not after else -1)
+    return time, values, np.full_like(time, 1.8)
+
+
+def test_preshoot_below_ground_before_a_rise():
+    time, values, rail = shoot_wave(0.1)
+    edges = {1: 1.0e-9}
+    bits = np.array([0, 1])
+    assert optics.preshoot(time, values, rail, edges, bits, 200e-12) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_preshoot_above_the_rail_before_a_fall():
+    time, values, rail = shoot_wave(0.05)
+    falling = 1.8 - values
+    edges = {1: 1.0e-9}
+    assert optics.preshoot(time, falling, rail, edges, np.array([1, 0]), 200e-12) == pytest.approx(0.05, rel=1e-3)
+
+
+def test_overshoot_after_an_edge_is_not_preshoot():
+    time, values, rail = shoot_wave(0.1, after=True)
+    assert optics.preshoot(time, values, rail, {1: 1.0e-9}, np.array([0, 1]), 200e-12) == pytest.approx(0.0)
+
+
+def test_clean_prbs_run_has_no_preshoot(tmp_path, stream):
+    raw, stim = prbs_run(tmp_path, *stream)
+    result = figures(raw, stim)
+    assert result["preshoot_mv"] == pytest.approx([0.0] * 4, abs=1e-6)
