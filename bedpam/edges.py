@@ -197,18 +197,18 @@ def main(argv=None):
     four = commands.add_parser("lanes", help="slowest segment edge of a run of the core alone")
     four.add_argument("raw")
     four.add_argument("--stim", required=True)
-    five = commands.add_parser("idle", help="supply power and segment levels with no data at the pins")
-    five.add_argument("raw")
+    five = commands.add_parser("idle", help="supply power and segment levels with no data at the pins, "
+                                             "worst of the runs")
+    five.add_argument("raws", nargs="+")
     six = commands.add_parser("railoff", help="supply current with one rail at 0 V, worst of the runs")
     six.add_argument("raws", nargs="+")
     args = parser.parse_args(argv)
     names = list(SEGMENTS) + ["vdrv_dc"]
     try:
         if args.command == "idle":
-            time, traces = read_raw(args.raw, list(SEGMENTS) + ["vdrv", "vdd_src", "vdrv_src", "i(vvdd)",
-                                                                "i(vvdrv)"])
-            power, distance = idle_state(time, traces)
-            report({"power_mw": power, "rail_pct": distance})
+            names = list(SEGMENTS) + ["vdrv", "vdd_src", "vdrv_src", "i(vvdd)", "i(vvdrv)"]
+            states = [idle_state(*read_raw(raw, names)) for raw in args.raws]
+            report({"power_mw": max(power for power, _ in states), "rail_pct": max(rail for _, rail in states)})
             return 0
         if args.command == "railoff":
             runs = [read_raw(raw, ["i(vvdd)", "i(vvdrv)"]) for raw in args.raws]

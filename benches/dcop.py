@@ -36,8 +36,8 @@ def margin(header, netlist, folder):
     log = simulate(folder, "dcop_run.sp", "dcop_run.log")
     margins = re.findall(r"margin (-?[0-9.eE+-]+) mV", log)
     found = re.search(r"^margin_mv = (\S+)", log, re.MULTILINE)
-    if len(margins) != 30 or not found:
-        raise SimulationError(f"expected 30 device margins and their minimum in {folder / 'dcop_run.log'}, "
+    if len(margins) != 26 or not found:
+        raise SimulationError(f"expected 26 device margins and their minimum in {folder / 'dcop_run.log'}, "
                               f"found {len(margins)}")
     return float(found.group(1))
 

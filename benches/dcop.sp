@@ -23,9 +23,9 @@ foreach rx xrx_msb xrx_lsb
   end
 end
 
-* converter pairs, tails, bleeds and mirror loads
+* converter pairs, tails and mirror loads
 foreach lane xconv_a_msb xconv_a_lsb xconv_b_msb xconv_b_lsb
-  foreach device xm1 xm2 xm5 xm17
+  foreach device xm1 xm2 xm5
     let margin = 1e3*(abs(@m.xdut.xcore.{$lane}.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.{$lane}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
     echo "$lane $device margin $&margin mV"
     if margin < worst

@@ -2,11 +2,13 @@ bedpam idle: no data at the pins with pd low, supply power and where the segment
 .include $ROOT/spice/bedpam.spice
 .include $ROOT/benches/fixture.spice
 
-* both pins of each bit at the common mode, so zero differential
-vsrc_msb_p src_msb_p 0 1.2
-vsrc_msb_n src_msb_n 0 1.2
-vsrc_lsb_p src_lsb_p 0 1.2
-vsrc_lsb_n src_lsb_n 0 1.2
+* both pins of each bit at one level, so zero differential: first the host's common mode, then
+* 0 V from a host that is not powered
+.param pins=1.2
+vsrc_msb_p src_msb_p 0 {pins}
+vsrc_msb_n src_msb_n 0 {pins}
+vsrc_lsb_p src_lsb_p 0 {pins}
+vsrc_lsb_n src_lsb_n 0 {pins}
 
 .save v(seg_a_msb) v(seg_a_lsb) v(seg_b_msb) v(seg_b_lsb) v(vdrv) v(vdrv_dc)
 .save v(vdd_src) v(vdrv_src) i(vvdd) i(vvdrv)
@@ -15,5 +17,9 @@ vsrc_lsb_n src_lsb_n 0 1.2
 .control
 run
 write idle.raw
+alterparam pins=0
+reset
+run
+write idle_low.raw
 .endc
 .end

@@ -325,23 +325,3 @@ C {devices/lab_pin.sym} 1720 130 0 0 {name=l91 sig_type=std_logic lab=out_head}
 C {devices/lab_pin.sym} 1720 70 0 0 {name=l92 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 100 0 0 {name=l93 sig_type=std_logic lab=vdd}
 T {header off in power-down, m12 leaks 3 uA at ff_hot} 1760 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 850 0 0 {name=M17
-L=0.7
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 850 0 0 {name=l94 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 820 820 0 0 {name=l95 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 820 880 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 850 0 0 {name=l97 sig_type=std_logic lab=vss}
-T {18 uA bleed: with no data the output rests low; the a/b coupling cancels the offset} 860 890 0 0 0.2 0.2 {}

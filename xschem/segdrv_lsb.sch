@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 920 -130 0 1 {name=l19 lab=vdrv}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=l20 lab=stage3}
 T {5/8 of the msb fingers, same finger width, crossing to vdrv: gate swings to vdd, source and well on vdrv} 820 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 30 0 0 {name=MN3
-W=9.85
+W=8.75
 L=0.15
 nf=5
 mult=1
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 880 30 0 0 {name=l21 lab=stage2}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l22 lab=stage3}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 920 60 0 1 {name=l24 lab=vss}
-T {5/8 of the msb fingers, same finger width, 0.78 of a balanced width, centres the split-supply duty cycle} 820 90 0 0 0.2 0.2 {}
+T {5/8 of the msb fingers, same finger width, narrow: centres the duty cycle between the vdrv-high and vdrv-low splits} 820 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -130 0 0 {name=MP4
 W=56.25
 L=0.18
