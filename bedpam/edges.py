@@ -92,7 +92,7 @@ def slowest_edge(time, traces, description):
 RIPPLE_PERIOD = 8e-9
 
 
-def idle_state(time, traces, settle=8e-9):
+def idle_state(time, traces, settle=8e-9, width=2):
     """Supply power and the segments' distance from their nearest rail with no data at the pins.
 
     Both are taken over the whole ripple periods after settle. The distance is
@@ -110,7 +110,7 @@ def idle_state(time, traces, settle=8e-9):
         raise WaveformError("vdrv is not up in the idle run")
     distance = max(float(np.max(np.minimum(np.abs(traces[name][window]),
                                            np.abs(rail - traces[name][window])) / rail))
-                   for name in SEGMENTS)
+                   for name in segment_names(width))
     return mean_power * 1e3, distance * 100
 
 
@@ -200,14 +200,15 @@ def main(argv=None):
     five = commands.add_parser("idle", help="supply power and segment levels with no data at the pins, "
                                              "worst of the runs")
     five.add_argument("raws", nargs="+")
+    five.add_argument("--bits", type=int, default=2, help="bits a symbol, so the number of segments an arm")
     six = commands.add_parser("railoff", help="supply current with one rail at 0 V, worst of the runs")
     six.add_argument("raws", nargs="+")
     args = parser.parse_args(argv)
     names = list(SEGMENTS) + ["vdrv_dc"]
     try:
         if args.command == "idle":
-            names = list(SEGMENTS) + ["vdrv", "vdd_src", "vdrv_src", "i(vvdd)", "i(vvdrv)"]
-            states = [idle_state(*read_raw(raw, names)) for raw in args.raws]
+            names = list(segment_names(args.bits)) + ["vdrv", "vdd_src", "vdrv_src", "i(vvdd)", "i(vvdrv)"]
+            states = [idle_state(*read_raw(raw, names), width=args.bits) for raw in args.raws]
             report({"power_mw": max(power for power, _ in states), "rail_pct": max(rail for _, rail in states)})
             return 0
         if args.command == "railoff":

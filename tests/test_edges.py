@@ -252,3 +252,14 @@ def test_rail_off_command_reads_both_runs(tmp_path, capsys):
 def test_rail_off_missing_run_fails(tmp_path, capsys):
     assert edges.main(["railoff", str(tmp_path / "railoff_vdd.raw")]) == 1
     assert "no such raw file" in capsys.readouterr().err
+
+
+def test_idle_of_a_pam8_run_reads_six_segments(tmp_path, capsys):
+    time = np.linspace(0, 40e-9, 4001)
+    levels = {name: 0.0 for name in optics.segment_names(3)}
+    levels["seg_b_mid"] = 0.36
+    path = tmp_path / "idle8.raw"
+    write_raw(path, time, idle_traces(time, levels))
+    assert edges.main(["idle", str(path), "--bits", "3"]) == 0
+    assert "rail_pct = 20\n" in capsys.readouterr().out
+    assert edges.main(["idle", str(path)]) == 1
