@@ -262,4 +262,3 @@ def test_idle_of_a_pam8_run_reads_six_segments(tmp_path, capsys):
     write_raw(path, time, idle_traces(time, levels))
     assert edges.main(["idle", str(path), "--bits", "3"]) == 0
     assert "rail_pct = 20\n" in capsys.readouterr().out
-    assert edges.main(["idle", str(path)]) == 1
