@@ -290,3 +290,174 @@ centre, the receiver headroom, the bias currents, and the CPU time (about
 99 s a corner). Not checked: saturation margins, the feedback loop's
 stability, mismatch, the sf corners, power, and the ripple's edge
 displacement.
+
+Lane timing revision
+--------------------
+
+The drawn core's review measured the two causes of the skew (each lane's
+rise-versus-fall delay difference, and mismatch) and revised the lane: the
+crossing to vdrv at stage 3, arms A and B of a bit cross-coupled at stage 3,
+every n-well on its own source rail, and mismatch area where it is spent. One
+reviewer read that plan with the specification and the landed netlists, worked
+by hand and confirmed L8 and L10 with nominal runs. L6 was read from the model
+bench's fitted parameters and L7 from a run of the skew row on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With vdd at 0 V and vdrv at 1.98 V, pd follows vdd low, so a
+       coupling cut by pd alone stays on. Every stage-3 node sits high and
+       the coupling pulls against stage 3, about 13 mA from vdrv.
+     - high
+     - The coupling's footer is gated by a NAND on vdd, which is low
+       whenever vdd is absent.
+     - railoff bench, row rail_off, every corner
+   * - L2
+     - Receiver bandwidth bought with tail current would cost about 2.9 mW
+       and take the total to about 18.3 mW.
+     - medium
+     - Receiver matching by area only. Power aim 15 mW at tt.
+     - row power at tt, prbs.power_mw at every corner
+   * - L3
+     - Area only on the receiver and converter leaves the drivers' 3.3 ps
+       at ss_cold, and a five times larger receiver pair slows its pole.
+     - medium
+     - Stage 1 of the drivers joins the area plan, each block gets a sigma,
+       and the receiver's output capacitance is budgeted.
+     - row skew_corners, ``make mismatch``
+   * - L4
+     - 30 skew samples at every corner would take about 20 minutes of CI
+       with every finger extracted.
+     - medium
+     - The merged extraction stays, about 12 s a sample.
+     - CI time in the record of each landing
+   * - L5
+     - With vdd at 1.62 V and vdrv at 1.98 V the stage-3 PMOS keeps 0.36 V
+       of gate drive while it should be off, so it conducts at hot corners.
+     - medium
+     - Its static current is measured and counted. The coupling corrects
+       the crossing's rise-versus-fall difference.
+     - prbs.power_mw and pd.idle_ua at both split corners
+   * - L6
+     - The receiver's fitted pole is 1.24 to 1.50 GHz, against the 3 GHz
+       budget, so every offset ahead of the converter costs 0.96 ps per mV.
+     - medium
+     - Less capacitance at the receiver output before more current.
+     - stretch row rx_bandwidth, row skew_corners
+   * - L7
+     - The schematic view had lost the core's wiring, so its lanes parted by
+       16 ps and the skew row read 38.9 ps there against 28.5 ps extracted.
+     - high
+     - The core's SPICE level carries wire loads taken net by net from the
+       extraction.
+     - skew row run on both views at tt and the split corners
+   * - L8
+     - The revised lane's worst splits moved to vdrv low, which the split
+       corners did not sample.
+     - high
+     - Split corners chosen again from all twelve splits, one with vdrv high
+       and one with vdrv low. Stage 3's NMOS centres the split duty cycle.
+     - corners fs_hot_vdrv_high and fs_hot_vdrv_low, row skew_corners
+   * - L9
+     - A 15 ps nominal budget with 16 ps^2 of block variance adds to about
+       36 ps, because the sampled figure is about nominal plus 4.3 sigma.
+     - high
+     - Nominal skew within 12 ps and all-on sigma within 3.5 ps.
+     - row skew_corners, ``make mismatch``
+   * - L10
+     - With no data at the pins both stage-3 nodes of a bit sit high and full
+       coupling inverters pull against stage 3, 16 mA from vdrv at tt.
+     - medium
+     - Footer gated by a NAND of the two arms' stage-1 nodes.
+     - idle bench, rows idle_power and idle_rail, every corner
+
+Review of the revised lane
+--------------------------
+
+The lane as built on the schematic was given, with the specification and the
+plan, to a reviewer with no part in it. Its departures from the plan were
+listed for it: the coupling at 1.25 times stage 3, an 18 uA bleed in the
+converter that set the idle output low, the LSB lanes at 5/8 of the MSB's
+fingers, the converter without vdrv, and a 60 um receiver trunk. It simulated
+the schematic at tt, fs_low_hot and the 25 crossings of
+benches/crossings.toml, in its own run folders. The fixes were made before the
+core was redrawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Pins pulled to 0 V by a host that is not powered, pd low: both
+       receivers turn off, every converter sees both inputs at vdd, the
+       bleed no longer sets its output, both stage-3 nodes of a bit go low
+       and the coupling's pull-ups fight stage 3. 38.7 mW at ff_hot.
+     - high
+     - The coupling's pull-ups sit under a header cut by a NOR of the two
+       stage-1 nodes, so the coupling conducts only while the arms disagree.
+       The bleed was then removed. 13.3 mW at worst over 26 corners.
+     - idle bench with the pins at 1.2 V and at 0 V, rows idle_power and
+       idle_rail, every corner
+   * - M2
+     - Feedback-inverter phase margin 52.4 degrees at ss, 1.98 V, -40 C,
+       vdrv 1.62 V, against the 60 degree budget (row 45). The bleed moved
+       the inverter's operating point.
+     - medium
+     - The bleed was removed (see M1). A capacitor across the feedback
+       resistor restored the margin but raised the skew sigma from 3.6 to
+       4.3 ps, so it was not kept.
+     - loop bench, row stability, every corner
+   * - M3
+     - Receiver bandwidth 2.45 GHz at tt and 2.07 to 2.08 GHz at ss_cold and
+       ff hot with resistors high, against the 3 GHz budget.
+     - medium
+     - Not met. The enlarged receiver pair (for matching) and the converter
+       pairs set it, and a smaller converter pair that reached 2.9 GHz
+       raised the sampled skew. The skew rows hold with the bandwidth as it
+       is.
+     - stretch row rx_bandwidth, every corner
+   * - M4
+     - All-on skew sigma 3.68 ps at ff, 100 C, vdd 1.62 V, vdrv 1.98 V
+       against the 3.5 ps budget.
+     - low
+     - Recorded against the budget. Mean plus 3 sigma holds within 27 ps.
+     - row skew_corners, ``make mismatch``
+   * - M5
+     - Rise 67.6 to 68.7 ps at ss_cold against a 60 ps aim, fall 38 ps, and
+       pre-shoot of 98 to 107 mV (6.1 to 6.6% of vdrv) against the 5% aim.
+     - low
+     - Recorded. A smaller final stage did not reduce the pre-shoot and
+       slowed the rise.
+     - prbs.rise_ps and prbs.preshoot_mv at every corner
+   * - M6
+     - The sampled split row listed fs_hot_vdrv_high and sf_cold_vdrv_high
+       only, not the worst nominal split (vdrv low) nor the other corners.
+     - low
+     - Row skew_corners samples every corner of the configuration beside
+       tt, with fs_hot_vdrv_low as a corner.
+     - row skew_corners
+   * - M7
+     - Power 15.18 mW at tt against the 15 mW aim.
+     - low
+     - Recorded. The revised lane draws 14.8 mW on the schematic.
+     - row power at tt
+
+The reviewer also found these to hold on the schematic: nominal skew at
+27 corners (at most 11.6 ps), no lane latched in 60 samples at fs and ff,
+100 C, vdrv high, the converter's dead band with the bleed (4.4 sigma),
+current with a rail off (at most 0.79 uA), power-down current and wake-up,
+saturation margin (at least 88.7 mV), ripple displacement (at most 8.4 ps)
+and the PRBS7 figures at five corners. Not checked: the extracted view, floating
+pins, supply ramps, the 3.2 GBd row, the model and PAM-8.
