@@ -220,6 +220,63 @@ Skew with split supplies
   high-threshold device (next entry). The split skew stays open in
   signoff/pending with these figures.
 
+Lane timing over the splits
+  The lane with its crossing at stage 3 and the A/B coupling at stage 3 was
+  sized in schematic trials (trial netlists through the skew, prbs, idle and
+  loop benches, nominal devices unless samples are named). These failed on
+  the way:
+
+  - Coupling inverters at 1.75 and 2 times stage 3's width latched at fs and
+    ff, 100 C, vdd 1.62 V, vdrv 1.98 V: 23 of 31 edges, or none, reached the
+    segments. Cause: the stage-3 NMOS, whose gate swings only to vdd, cannot
+    flip the coupled pair there. Fix: 1.25 times, which left the split
+    duty-cycle distortion at about plus and minus 10 ps (1.5 times gave
+    plus and minus 8 ps with a 15% margin to the latch).
+  - The LSB lanes scaled by width (0.6304 of every MSB device) ran 5 to
+    10 ps behind the MSB lanes on like edges, moving with corner. Cause:
+    finger widths that differ between the two lanes, and the converter
+    loads left unequal by a dummy gate that has no Miller effect. Fix: the
+    LSB has 5/8 of the MSB's fingers at the same finger widths, and an
+    unloaded dummy inverter of two stage-1 fingers, which holds the
+    like-edge offset within 2 ps over 26 crossings.
+  - With no data at the pins the converter output rested mid-rail (0.3 to
+    1.1 V), and at the cold corners both stage-3 nodes of a bit resolved low
+    while the NAND enable was on, so the coupling fought stage 3: 9.4 to
+    12 mA from vdrv, 20 to 27 mW. An 18 uA bleed from the converter's summing
+    node set the idle output low (a 30 uA bleed raised the worst nominal
+    skew to 17 ps, because the two arms' receiver edges are not mirror
+    images). The lane's review then found the same fight with the pins at
+    0 V, where the receivers turn off and the converter pairs leave
+    saturation (38.7 mW at ff_hot), and a feedback-loop phase margin of
+    52.4 degrees caused by the bleed. Fix: a header on the coupling's
+    pull-ups, cut by a NOR of the stage-1 nodes, so the coupling conducts
+    only while the arms disagree, and no bleed. Idle power is then at most
+    13.3 mW with the pins at 1.2 V or 0 V, and the margin at least 61.5
+    degrees. Each segment still rests at a rail, set by its converter's
+    offset.
+  - A 2 x 2 um MIM capacitor across the converter's feedback resistor
+    raised the phase margin to 67 degrees, but slowed the converter's edge
+    and raised the sampled skew sigma at fs, 100 C, vdrv 1.98 V from 3.6 to
+    4.3 ps (29.1 ps at mean plus 3 sigma). It was dropped.
+  - The header shifted the split duty cycle by about 2 ps toward vdrv low.
+    Fix: stage 3's NMOS recentred (finger width 1.97 to 1.75 um).
+
+Pre-shoot and rise time at the cold corners
+  The segments still move 98 to 107 mV past their rail before an edge at
+  ss, sf and fs, -40 C (6.1 to 6.6% of vdrv), against an aim of 5%, and rise
+  in 68 to 71 ps against a 60 ps aim. A final stage 0.85 times as wide cut
+  the pre-shoot by 5 mV only and slowed the rise to 77 ps, so the final
+  stage was kept. A low-threshold final PMOS is not available at L = 0.18 um
+  in the kit. Not fixed.
+
+Receiver bandwidth
+  Doubling the receiver pair to 48/0.4 um for matching cut its bandwidth
+  from 2.64 to 2.05 GHz at tt with the first 150 um trunk estimate, against
+  the 3 GHz budget. A 60 um trunk (receivers abutting the core) brought it to
+  2.45 GHz. A 4.8 um converter pair reached 2.89 GHz but raised the sampled
+  skew at fs, 100 C, vdrv 1.98 V from 29.1 to 30.6 ps in that trial. Not
+  fixed; the bandwidth is printed by a stretch row.
+
 Power-down current with vdrv above vdd
   The fix's review found 45 to 50 uA with pd high at ff and fs, 100 C, vdd
   1.62 V, vdrv 1.98 V (pd bench), against 10 uA. Cause: in power-down stage
