@@ -2,7 +2,8 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = cml_rx cml2cmos segdrv_msb segdrv_lsb coupling_msb coupling_lsb bias segdrv8_msb segdrv8_mid segdrv8_lsb bias8
+CELLS = cml_rx cml2cmos segdrv_msb segdrv_lsb coupling_msb coupling_lsb bias segdrv8_msb segdrv8_mid segdrv8_lsb \
+    coupling8_msb coupling8_mid coupling8_lsb bias8
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 STIMULI = build/stim/prbs7_2g5.inc build/stim/prbs7_3g2.inc build/stim/clock.inc build/stim/skew.inc \
     build/stim/wake.inc build/stim/lanes.inc build/stim/prbs8_2g5.inc build/stim/wake8.inc \
@@ -37,7 +38,7 @@ TRAN_NEEDS = netlist
 endif
 
 .PHONY: all netlist stim install tran optics eye test signoff layout lvs-netlist drc lvs pex plots \
-    crossings mismatch model model-check pam8-cells clean
+    crossings mismatch model model-check clean
 
 all: netlist stim model layout
 
@@ -50,10 +51,6 @@ $(INSTALLED): pyproject.toml
 	@touch $@
 
 netlist: $(NETLISTS)
-
-# the PAM-8 drivers and bias are written by a script, scaled from segdrv_msb and the bias cell
-pam8-cells:
-	$(PYTHON) xschem/pam8_cells.py
 
 # xschem can exit non-zero on a clean netlist, so the fresh file and its .subckt line decide
 build/xschem/%.spice: xschem/%.sch

@@ -21,13 +21,14 @@ cw_mid_n mid_n vss 7.5f
 cw_lsb_p lsb_p vss 7.5f
 cw_lsb_n lsb_n vss 7.5f
 
-* receiver trunks to the core, 150 um, equal for the three bits
-cw_rx_msb_p rx_msb_p vss 22.5f
-cw_rx_msb_n rx_msb_n vss 22.5f
-cw_rx_mid_p rx_mid_p vss 22.5f
-cw_rx_mid_n rx_mid_n vss 22.5f
-cw_rx_lsb_p rx_lsb_p vss 22.5f
-cw_rx_lsb_n rx_lsb_n vss 22.5f
+* receiver trunks to the core's input edge, 60 um as in bedpam, equal for the three bits; the
+* receivers abut that edge because every femtofarad here costs receiver bandwidth
+cw_rx_msb_p rx_msb_p vss 9f
+cw_rx_msb_n rx_msb_n vss 9f
+cw_rx_mid_p rx_mid_p vss 9f
+cw_rx_mid_n rx_mid_n vss 9f
+cw_rx_lsb_p rx_lsb_p vss 9f
+cw_rx_lsb_n rx_lsb_n vss 9f
 
 * bias lines, 200 um
 cw_ib_rx0 ib_rx0 vss 30f

@@ -7,22 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 0 -60 0 {}
-L 4 60 0 100 0 {}
-L 4 -20 -80 -20 -50 {}
-L 4 20 -80 20 -50 {}
-L 4 0 50 0 80 {}
-B 4 -60 -50 60 50 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=in dir=in}
-B 5 97.5 -2.5 102.5 2.5 {name=out dir=out}
-B 5 -22.5 -82.5 -17.5 -77.5 {name=vdd dir=inout}
-B 5 17.5 -82.5 22.5 -77.5 {name=vdrv dir=inout}
-B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
-P 4 4 -30 -20 -30 20 10 0 -30 -20 {}
-T {@symname} -55 -45 0 0 0.2 0.2 {}
-T {@name} 65 -25 0 0 0.2 0.2 {}
-T {in} -55 -5 0 0 0.15 0.15 {}
-T {out} 55 -5 0 1 0.15 0.15 {}
-T {vdd} -25 -45 0 0 0.15 0.15 {}
-T {vdrv} 15 -45 0 0 0.15 0.15 {}
-T {vss} -5 35 0 0 0.15 0.15 {}
+L 4 -100 -80 100 -80 {}
+L 4 100 -80 100 80 {}
+L 4 100 80 -100 80 {}
+L 4 -100 80 -100 -80 {}
+L 4 -120 -40 -100 -40 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=in dir=in}
+L 4 100 -40 120 -40 {}
+B 5 117.5 -42.5 122.5 -37.5 {name=out dir=out}
+L 4 100 0 120 0 {}
+B 5 117.5 -2.5 122.5 2.5 {name=stage1 dir=out}
+L 4 100 40 120 40 {}
+B 5 117.5 37.5 122.5 42.5 {name=stage3 dir=inout}
+L 4 -40 -100 -40 -80 {}
+B 5 -42.5 -102.5 -37.5 -97.5 {name=vdd dir=inout}
+L 4 0 -100 0 -80 {}
+B 5 -2.5 -102.5 2.5 -97.5 {name=vdrv dir=inout}
+L 4 -40 80 -40 100 {}
+B 5 -42.5 97.5 -37.5 102.5 {name=vss dir=inout}
+T {in} -95 -45 0 0 0.2 0.2 {}
+T {out} 95 -45 0 1 0.2 0.2 {}
+T {stage1} 95 -5 0 1 0.2 0.2 {}
+T {stage3} 95 35 0 1 0.2 0.2 {}
+T {vdd} -35 -75 0 0 0.2 0.2 {}
+T {vdrv} 5 -75 0 0 0.2 0.2 {}
+T {vss} -35 60 0 0 0.2 0.2 {}
+T {@symname} -40 -10 0 0 0.25 0.25 {}
+T {@name} 105 -100 0 0 0.2 0.2 {}

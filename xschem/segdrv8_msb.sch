@@ -5,14 +5,16 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} 40 -300 0 0 {name=p1 lab=in}
-C {devices/opin.sym} 120 -300 0 0 {name=p2 lab=out}
-C {devices/iopin.sym} 40 -260 0 0 {name=p3 lab=vdd}
-C {devices/iopin.sym} 40 -230 0 0 {name=p4 lab=vdrv}
-C {devices/iopin.sym} 40 -200 0 0 {name=p5 lab=vss}
+C {devices/opin.sym} 120 -270 0 0 {name=p2 lab=out}
+C {devices/opin.sym} 120 -240 0 0 {name=p3 lab=stage1}
+C {devices/iopin.sym} 40 -210 0 0 {name=p4 lab=stage3}
+C {devices/iopin.sym} 40 -180 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} 40 -150 0 0 {name=p6 lab=vdrv}
+C {devices/iopin.sym} 40 -120 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -130 0 0 {name=MP1
-W=4.1
-L=0.18
-nf=2
+W=8.05
+L=0.36
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -28,10 +30,11 @@ C {devices/lab_pin.sym} 280 -130 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 320 -160 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l4 lab=stage1}
+T {7 of segdrv_msb's 8 fingers, same finger width, w and l doubled for matching} 220 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 30 0 0 {name=MN1
-W=1.87
-L=0.15
-nf=2
+W=3.675
+L=0.3
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -47,12 +50,11 @@ C {devices/lab_pin.sym} 280 30 0 0 {name=l5 lab=in}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l6 lab=stage1}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 60 0 1 {name=l8 lab=vss}
-T {0.892 x msb, the dummy makes up the rest of the input} 220 -240 0 0 0.2 0.2 {}
-T {0.892 x msb, fan-out as in msb} 220 90 0 0 0.2 0.2 {}
+T {7/8 of segdrv_msb, same finger width, trip near the converter midpoint} 220 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -130 0 0 {name=MP2
-W=15.16
+W=14.875
 L=0.18
-nf=4
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -66,12 +68,13 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 580 -130 0 0 {name=l9 lab=stage1}
 C {devices/lab_pin.sym} 620 -160 0 1 {name=l10 lab=vdd}
-C {devices/lab_pin.sym} 620 -130 0 1 {name=l11 lab=vdrv}
+C {devices/lab_pin.sym} 620 -130 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l12 lab=stage2}
+T {7/8 of segdrv_msb, same finger width, on vdd, well on its source} 520 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 30 0 0 {name=MN2
-W=8.25
+W=8.05
 L=0.15
-nf=2
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -87,12 +90,11 @@ C {devices/lab_pin.sym} 580 30 0 0 {name=l13 lab=stage1}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l14 lab=stage2}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 620 60 0 1 {name=l16 lab=vss}
-T {0.892 x msb, n-well on vdrv slows the rise as vdrv rises} 520 -240 0 0 0.2 0.2 {}
-T {0.892 x msb, fan-out as in msb} 520 90 0 0 0.2 0.2 {}
+T {7/8 of segdrv_msb, same finger width, fan-out 3.5 into stage 3} 520 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -130 0 0 {name=MP3
-W=45.85
+W=44.8
 L=0.18
-nf=13
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -105,13 +107,14 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 880 -130 0 0 {name=l17 lab=stage2}
-C {devices/lab_pin.sym} 920 -160 0 1 {name=l18 lab=vdd}
-C {devices/lab_pin.sym} 920 -130 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 920 -160 0 1 {name=l18 lab=vdrv}
+C {devices/lab_pin.sym} 920 -130 0 1 {name=l19 lab=vdrv}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=l20 lab=stage3}
+T {7/8 of segdrv_msb, crossing to vdrv: gate swings to vdd, source and well on vdrv} 820 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 30 0 0 {name=MN3
-W=18.02
+W=12.25
 L=0.15
-nf=5
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,12 +130,11 @@ C {devices/lab_pin.sym} 880 30 0 0 {name=l21 lab=stage2}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l22 lab=stage3}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 920 60 0 1 {name=l24 lab=vss}
-T {0.892 x msb, fan-out as in msb} 820 -240 0 0 0.2 0.2 {}
-T {0.892 x msb, fan-out as in msb} 820 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -130 0 0 {name=MP4
-W=131.66
+T {7/8 of segdrv_msb, narrow: centres the duty cycle between the vdrv-high and vdrv-low splits} 820 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -130 0 0 {name=MP4
+W=78.75
 L=0.18
-nf=36
+nf=21
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,17 +143,18 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1180 -130 0 0 {name=l25 lab=stage3}
 C {devices/lab_pin.sym} 1220 -160 0 1 {name=l26 lab=vdrv}
 C {devices/lab_pin.sym} 1220 -130 0 1 {name=l27 lab=vdrv}
 C {devices/lab_pin.sym} 1220 -100 0 1 {name=l28 lab=out}
+T {7/8 of segdrv_msb for 229.8 fF against its 257.6 fF, standard vt, sized with mn4 for equal delays} 1120 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 30 0 0 {name=MN4
-W=28.1
+W=27.58
 L=0.15
-nf=9
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -167,46 +170,4 @@ C {devices/lab_pin.sym} 1180 30 0 0 {name=l29 lab=stage3}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l30 lab=out}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1220 60 0 1 {name=l32 lab=vss}
-T {0.892 x msb for 199.8 + 30 fF, hvt for split-supply leakage} 1120 -240 0 0 0.2 0.2 {}
-T {0.892 x msb, fall into 199.8 + 30 fF} 1120 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MPD
-W=0.5
-L=0.18
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l33 lab=in}
-C {devices/lab_pin.sym} 320 370 0 1 {name=l34 lab=vdd}
-C {devices/lab_pin.sym} 320 400 0 1 {name=l35 lab=vdd}
-C {devices/lab_pin.sym} 320 430 0 1 {name=l36 lab=vdd}
-T {dummy gate, the converter sees segdrv_msb's input} 340 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MND
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 280 600 0 0 {name=l37 lab=in}
-C {devices/lab_pin.sym} 320 570 0 1 {name=l38 lab=vss}
-C {devices/lab_pin.sym} 320 600 0 1 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 320 630 0 1 {name=l40 lab=vss}
-T {dummy gate at the minimum width, slightly over the msb input} 340 640 0 0 0.2 0.2 {}
-T {generated by xschem/pam8_cells.py (make pam8-cells), edit the script instead} 40 -400 0 0 0.2 0.2 {}
+T {7/8 of segdrv_msb, same finger width, edges near 35 ps into the segment at tt} 1120 90 0 0 0.2 0.2 {}

@@ -67,7 +67,6 @@ The first runs the whole circuit on a PRBS7 stream at typical (schematic cells) 
 | Target | What it does |
 |---|---|
 | `make netlist` | xschem netlists of the leaf cells into build/xschem |
-| `make pam8-cells` | rewrites the PAM-8 variant's driver and bias schematics from xschem/pam8_cells.py, which scales them from segdrv_msb and the bias cell |
 | `make stim` | PWL stimulus of the data pins into build/stim |
 | `make tran CORNER=ss VDD=1.62 TEMP=-40` | whole circuit on PRBS7, with the schematic cells (VIEW=sch, the default) or the extracted core (VIEW=pex). It writes out/ss_m40_sch.raw and out/ss_m40_sch.json, the stimulus description with the run's process, supplies, temperature, spreads and view. VDRV, RES and CAP can be set too. The name holds the process, temperature and view only, so runs that differ in supply alone share it unless RAW names another |
 | `make optics RAW=out/ss_m40_sch.raw LENGTHS=980,520` | prints a table of a run with units: the raw file, its corner and view where the description or the file name records them, the segment lengths, the optical levels, RLM, each segment's rise and fall, skew, edge jitter, pin amplitude and power. Without `--table`, `python3 -m bedpam.optics` prints the `name = value` lines that signoff reads |
