@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 880 30 0 0 {name=l45 lab=stage3_b}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l46 lab=stage3_a}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 920 60 0 1 {name=l48 lab=foot}
-T {1.25 x stage 3 before its 0.78 narrowing} 820 90 0 0 0.2 0.2 {}
+T {1.25 x a balanced stage-3 nmos, wider than the narrowed one} 820 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 30 0 0 {name=MNB
 W=14
 L=0.15
