@@ -5,6 +5,7 @@ import pathlib
 import sys
 
 GEOMETRY = ("w", "ad", "as", "pd", "ps")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class NetlistError(Exception):
@@ -22,6 +23,15 @@ def statements(text):
     return lines
 
 
+def number(text):
+    """A SPICE number, with its scale suffix (1.37348k, 2.5u, 3meg)."""
+    lowered = text.lower()
+    for suffix in sorted(SCALE, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            return float(lowered[:-len(suffix)]) * SCALE[suffix]
+    return float(lowered)
+
+
 def parse_mos(line):
     """Drain, gate, source, bulk, model and parameters of a MOS subcircuit call, or None."""
     words = line.split()
@@ -33,7 +43,7 @@ def parse_mos(line):
             raise NetlistError(f"unexpected word {word!r} in: {line}")
         key, value = word.split("=", 1)
         try:
-            params[key.lower()] = float(value)
+            params[key.lower()] = number(value)
         except ValueError as error:
             raise NetlistError(f"unreadable value {word!r} in: {line}") from error
     missing = [key for key in GEOMETRY + ("l",) if key not in params]

@@ -4,15 +4,15 @@ namespace eval cml2cmos {
     variable xm2_w 6.4;   variable xm2_nf 2; variable xm2_l 0.3
     variable xm3_w 4.0;   variable xm3_nf 1; variable xm3_l 0.35
     variable xm4_w 4.0;   variable xm4_nf 1; variable xm4_l 0.35
-    variable xm5_w 32.0;  variable xm5_nf 8; variable xm5_l 0.5
-    variable xm6_w 4.0;   variable xm6_nf 1; variable xm6_l 0.5
+    variable xm5_w 45.28; variable xm5_nf 8; variable xm5_l 0.7
+    variable xm6_w 5.66;  variable xm6_nf 1; variable xm6_l 0.7
     variable xm7_w 0.5;   variable xm7_nf 1; variable xm7_l 0.15
     variable xm8_w 12;  variable xm8_nf 4; variable xm8_l 0.35
-    variable xm9_w 2.5;   variable xm9_nf 2; variable xm9_l 0.15
+    variable xm9_w 5.0;   variable xm9_nf 2; variable xm9_l 0.3
     variable xm10_w 8.0;  variable xm10_nf 2; variable xm10_l 0.15
     variable xm11_w 0.5;  variable xm11_nf 1; variable xm11_l 0.15
     variable xm12_w 16.0; variable xm12_nf 4; variable xm12_l 0.35
-    variable xm13_w 4.4;  variable xm13_nf 1; variable xm13_l 0.15
+    variable xm13_w 8.8;  variable xm13_nf 2; variable xm13_l 0.3
     variable xm14_w 1.0;  variable xm14_nf 1; variable xm14_l 0.15
     variable xm15_w 0.5;  variable xm15_nf 1; variable xm15_l 0.15
     variable xm16_w 16.0; variable xm16_nf 4; variable xm16_l 0.15
@@ -553,7 +553,7 @@ proc cml2cmos::draw {} {
     set sum8 [gatebar $m8 right 0.5]
     stack $x_sum_high [lindex $sum8 1]
 
-    # vdrv-well PMOS: restoring inverter and its power-down header
+    # restoring inverter PMOS and its power-down header
     set vrow [expr {$prow + 0.4}]
     set m12 [mos XM12 $pfet_lvt $xm12_w $xm12_l $xm12_nf $x_out $vrow]
     set x16 [expr {[dict get $m12 left] - 0.49 - [halfwidth $xm16_l $xm16_nf]}]
@@ -578,8 +578,8 @@ proc cml2cmos::draw {} {
     stack {*}$fb12
     set x_fbout_drv [lindex $fb12 0]
 
-    set vdrv_band [list [expr {max($head_y, $fb_high) + 0.55}] [expr {max($head_y, $fb_high) + 0.55 + $band}]]
-    set height [expr {[lindex $vdrv_band 1] + $edge}]
+    set well_top [expr {max([dict get $m12 top], [dict get $m16 top]) + 0.6}]
+    set height [expr {max($head_y + 0.16, $fb_high + 0.16, $well_top) + 0.4}]
     set width [expr {$x_fbout_drv + 0.775}]
     if {$width > 58.0} {
         puts stderr "cml2cmos: $width um wide, more than the 58 um a lane allows"
@@ -609,25 +609,20 @@ proc cml2cmos::draw {} {
     hwire m1 $track_sum [expr {$x_sum - 0.16}] [expr {$x_sum_res + 0.16}]
     hwire m1 $track_pdb [expr {min($x_pdb_high, $x_pdb_low) - 0.16}] [expr {max($x_pdb_high, $x_pdb_low) + 0.16}]
 
-    # wells and taps
-    set vdd_well_left [expr {[dict get $ml left] - 0.5}]
-    set vdd_well_right [expr {$x_sum_high + 0.1}]
-    set vdd_well_top [expr {max([dict get $m8 top], [dict get $mirror top], [dict get $m14 top], [dict get $m11 top]) + 0.6}]
-    set vdd_well_bottom [expr {[lindex $vdd_band 0] + 0.4}]
-    rect nwell $vdd_well_left $vdd_well_bottom $vdd_well_right $vdd_well_top
-    tap n [expr {$vdd_well_left + 0.4}] [expr {$vdd_well_right - 0.4}] [expr {$vdd_well_bottom + 0.6}]
-
-    set vdrv_well_left [expr {[dict get $m16 left] - 0.6}]
-    set vdrv_well_right [expr {[dict get $m12 right] + 0.5}]
-    rect nwell $vdrv_well_left [expr {$vrow - 0.6}] $vdrv_well_right [expr {[lindex $vdrv_band 0] + 1.6}]
-    tap n [expr {$vdrv_well_left + 0.4}] [expr {$vdrv_well_right - 0.4}] [expr {[lindex $vdrv_band 0] + 1.0}]
+    # one n-well on vdd under every PMOS, tapped along the vdd band
+    set well_left [expr {[dict get $ml left] - 0.5}]
+    set well_right [expr {[dict get $m12 right] + 0.5}]
+    set well_top [expr {max($well_top, [dict get $m8 top] + 0.6, [dict get $mirror top] + 0.6, \
+        [dict get $m14 top] + 0.6, [dict get $m11 top] + 0.6)}]
+    set well_bottom [expr {[lindex $vdd_band 0] + 0.4}]
+    rect nwell $well_left $well_bottom $well_right $well_top
+    tap n [expr {$well_left + 0.4}] [expr {$well_right - 0.4}] [expr {$well_bottom + 0.6}]
 
     tap p 0.5 [expr {$width - 0.5}] [expr {$edge + $band / 2.0}]
 
     # supply bands
     rect m1 0 $edge $width [expr {$edge + $band}]
     rect m1 0 [lindex $vdd_band 0] $width [lindex $vdd_band 1]
-    rect m1 0 [lindex $vdrv_band 0] $width [lindex $vdrv_band 1]
 
     # signal ports on met2
     vwire m2 $x_pd 0 $track_pd 0.5
@@ -643,37 +638,38 @@ proc cml2cmos::draw {} {
     pin ibias m2 [expr {$x_ibias - 0.25}] 0 [expr {$x_ibias + 0.25}] 0.5 4
     pin pd m2 [expr {$x_pd - 0.25}] 0 [expr {$x_pd + 0.25}] 0.5 5
     pin vdd m1 0 [lindex $vdd_band 0] $width [lindex $vdd_band 1] 6
-    pin vdrv m1 0 [lindex $vdrv_band 0] $width [lindex $vdrv_band 1] 7
-    pin vss m1 0 $edge $width [expr {$edge + $band}] 8
+    pin vss m1 0 $edge $width [expr {$edge + $band}] 7
 
     select clear
     box values 0 0 0 0
     return cml2cmos
 }
 
-# device sizes as total width (um), fingers and length (um)
+# device sizes as total width (um), fingers and length (um).
+# xmn1 and xmnd fingers of 0.525 um are drawn 0.53 and xmp2 fingers of 2.125 um
+# are drawn 2.13, on the generator's grid and within lvs's 1 %.
 array set ::segdrv_msb {
-    XMP1 {4.6 2 0.18}
-    XMN1 {2.1 2 0.15}
-    XMP2 {17 4 0.18}
-    XMN2 {9.25 2 0.15}
-    XMP3 {51.4 15 0.18}
-    XMN3 {20.2 6 0.15}
-    XMP4 {147.6 40 0.18 hvt}
-    XMN4 {31.5 10 0.15}
+    XMP1 {9.2 8 0.36}
+    XMN1 {4.2 8 0.3}
+    XMP2 {17 8 0.18}
+    XMN2 {9.2 8 0.15}
+    XMP3 {51.2 16 0.18}
+    XMN3 {14 8 0.15}
+    XMP4 {90 24 0.18}
+    XMN4 {31.52 16 0.15}
 }
 
 array set ::segdrv_lsb {
-    XMP1 {3.75 1 0.18}
-    XMN1 {1.71 1 0.15}
-    XMP2 {11.9 2 0.18}
-    XMN2 {5.92 1 0.15}
-    XMP3 {31.4 6 0.18}
-    XMN3 {11.75 3 0.15}
-    XMP4 {90.15 17 0.18 hvt}
-    XMN4 {18.32 4 0.15}
-    XMPD {0.96 1 0.18}
-    XMND {0.44 1 0.15}
+    XMP1 {5.75 5 0.36}
+    XMN1 {2.625 5 0.3}
+    XMP2 {10.625 5 0.18}
+    XMN2 {5.75 5 0.15}
+    XMP3 {32 10 0.18}
+    XMN3 {8.75 5 0.15}
+    XMP4 {56.25 15 0.18}
+    XMN4 {19.7 10 0.15}
+    XMPD {2.3 2 0.36}
+    XMND {1.05 2 0.3}
 }
 
 # floorplan (um)
@@ -713,6 +709,12 @@ proc segdrv::via1 {x1 y1 x2 y2} {
     rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
     rect metal2 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
     rect via1 $x1 $y1 $x2 $y2
+}
+
+proc segdrv::via2 {x1 y1 x2 y2} {
+    rect metal2 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    rect metal3 [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    rect via2 $x1 $y1 $x2 $y2
 }
 
 # tap strip up to met1
@@ -880,15 +882,12 @@ proc segdrv::draw {cell sizes plan_array} {
         if {$k == 1} {
             set y [expr {$bus_y1 + $source_bus + 0.2 + $hmax}]
         } else {
-            set y_metal [expr {$prev_drain_top + 0.4 + $source_bus + 0.2 + $hmax}]
-            # the stage-2 well is on vdrv and its neighbours on vdd, so 1.4 um clears the 1.27 um n-well spacing
-            if {$k == 2} {
-                set pwell_bottom_offset [expr {$wp / 2.0 + 0.5}]
-            } else {
-                set pwell_bottom_offset [expr {$wp / 2.0 + 0.2 + $source_bus + 0.13}]
+            set y [expr {$prev_drain_top + 0.4 + $source_bus + 0.2 + $hmax}]
+            # the stage-3 well is on vdrv and stage 2's on vdd, so 1.4 um clears the 1.27 um n-well spacing
+            if {$k == 3} {
+                set y_well [expr {$prev_pwell_top + 1.4 + $wp / 2.0 + 0.2 + $source_bus + 0.13}]
+                set y [expr {max($y, $y_well)}]
             }
-            set y_well [expr {$prev_pwell_top + 1.4 + $pwell_bottom_offset}]
-            set y [expr {max($y_metal, $y_well)}]
         }
 
         set n [device XMN$k nfet $wn $nfn $ln \
@@ -933,7 +932,7 @@ proc segdrv::draw {cell sizes plan_array} {
                 [expr {$dummy_join1 - 0.13 - [width_of $nfd $ld] / 2.0}] $y]
             gate_bars $n $dummy_join1 [dict get $n right]
             gate_bars $nd [dict get $nd left] $dummy_join2
-            columns $nd all $n_bus_y2
+            columns $nd even $n_bus_y2
             set n_left [dict get $nd left]
 
             lassign [size $sizes XMPD] wd nfd ld
@@ -942,31 +941,47 @@ proc segdrv::draw {cell sizes plan_array} {
                 [expr {$dummy_join2 + 0.13 + [width_of $nfd $ld] / 2.0}] $y]
             gate_bars $p [dict get $p left] $dummy_join2
             gate_bars $pd $dummy_join1 [dict get $pd right]
-            columns $pd all $p_bus_y2
+            columns $pd even $p_bus_y2
             set p_right [dict get $pd right]
+
+            # dummy output joined on met2 across stage 1 and left open
+            set dummy_y [expr {$drain_y1 + $drain_bus / 2.0}]
+            set dummy_xs {}
+            foreach dev [list $nd $pd] {
+                columns $dev odd [expr {$dummy_y + 0.19}]
+                set xs [dict get $dev columns]
+                for {set i 1} {$i < [llength $xs]} {incr i 2} {
+                    set x [lindex $xs $i]
+                    via1 [expr {$x - 0.13}] [expr {$dummy_y - 0.13}] [expr {$x + 0.13}] [expr {$dummy_y + 0.13}]
+                    lappend dummy_xs $x
+                }
+            }
+            rect metal2 [expr {[lindex $dummy_xs 0] - 0.19}] [expr {$dummy_y - 0.19}] \
+                [expr {[lindex $dummy_xs end] + 0.19}] [expr {$dummy_y + 0.19}]
         }
 
         # source buses out to the spines, tapped underneath
         rect metal1 $vss_x1 $n_bus_y1 [lindex [column_span $n even] 1] $n_bus_y2
         tap p $n_left [expr {$n_bus_y1 + 0.05}] [dict get $n right] [expr {$n_bus_y1 + 0.46}]
-        rect metal1 [lindex [column_span $p even] 0] $p_bus_y1 $vdd_x2 $p_bus_y2
-        if {$k != 2} {
-            tap n [dict get $p left] [expr {$p_bus_y1 + 0.05}] $p_right [expr {$p_bus_y1 + 0.46}]
-            rect nwell [expr {[dict get $p left] - 0.18}] [expr {$p_bus_y1 - 0.13}] \
-                [expr {$p_right + 0.18}] [dict get $p well_top]
-            set pwell_top [dict get $p well_top]
+        if {$k < 3} {
+            rect metal1 [lindex [column_span $p even] 0] $p_bus_y1 $vdd_x2 $p_bus_y2
         } else {
-            # stage-2 well tapped to vdrv on its own strip
-            set tap_x1 [expr {[dict get $p right] + 0.3}]
-            set tap_x2 [expr {$tap_x1 + 0.6}]
-            tap n $tap_x1 [dict get $p bottom] $tap_x2 [dict get $p top]
-            rect nwell [expr {[dict get $p left] - 0.18}] [expr {[dict get $p bottom] - 0.5}] \
-                [expr {$tap_x2 + 0.18}] [dict get $p well_top]
-            rect metal1 $tap_x1 [dict get $p bottom] $tap_x2 [dict get $p top]
-            via1 [expr {$tap_x1 + 0.12}] [expr {$y - 0.17}] [expr {$tap_x2 - 0.12}] [expr {$y + 0.17}]
-            rect metal2 $tap_x1 [expr {$y - 0.3}] $vdrv_x2 [expr {$y + 0.3}]
-            set pwell_top [dict get $p well_top]
+            # stage 3 runs on vdrv: its bus stops short of the vdd spine and crosses it on met2
+            set bus_x2 [expr {[lindex [column_span $p even] 1] + 0.6}]
+            rect metal1 [lindex [column_span $p even] 0] $p_bus_y1 $bus_x2 $p_bus_y2
+            via1 [expr {$bus_x2 - 0.5}] [expr {$p_bus_y1 + 0.17}] [expr {$bus_x2 - 0.12}] [expr {$p_bus_y2 - 0.17}]
+            rect metal2 [expr {$bus_x2 - 0.56}] $p_bus_y1 $vdrv_x2 $p_bus_y2
+            set vdrv_line_y1 $p_bus_y1
         }
+        tap n [dict get $p left] [expr {$p_bus_y1 + 0.05}] $p_right [expr {$p_bus_y1 + 0.46}]
+        # the stage-2 well reaches down into stage 1's, which shares its vdd
+        if {$k == 2} {
+            set well_bottom [expr {$prev_pwell_top - 0.2}]
+        } else {
+            set well_bottom [expr {$p_bus_y1 - 0.13}]
+        }
+        rect nwell [expr {[dict get $p left] - 0.18}] $well_bottom [expr {$p_right + 0.18}] [dict get $p well_top]
+        set pwell_top [dict get $p well_top]
 
         # stage output
         set drain_x1 [lindex [column_span $n odd] 0]
@@ -1059,6 +1074,17 @@ proc segdrv::draw {cell sizes plan_array} {
         rect metal1 {*}[dict get $stage drain]
     }
 
+    # stage-1 and stage-3 nodes out to the right edge on met3, stage 1 from the stage-2 gate stub
+    set s1_y [expr {[lindex [dict get [lindex $stages 0] drain] 3] + 0.4 + $source_bus / 2.0}]
+    via1 [expr {$xc - 0.13}] [expr {$s1_y - 0.13}] [expr {$xc + 0.13}] [expr {$s1_y + 0.13}]
+    via2 [expr {$xc - 0.15}] [expr {$s1_y - 0.15}] [expr {$xc + 0.15}] [expr {$s1_y + 0.15}]
+    rect metal3 [expr {$xc - 0.3}] [expr {$s1_y - 0.3}] $width [expr {$s1_y + 0.3}]
+    lassign [lindex $feeds 2] feed_x1 feed_x2
+    set feed_x [expr {($feed_x1 + $feed_x2) / 2.0}]
+    set s3_y [expr {($drain_y1 + $drain_y2) / 2.0}]
+    via2 [expr {$feed_x - 0.15}] [expr {$s3_y - 0.3}] [expr {$feed_x + 0.15}] [expr {$s3_y + 0.3}]
+    rect metal3 [expr {$feed_x - 0.3}] [expr {$s3_y - 0.5}] $width [expr {$s3_y + 0.5}]
+
     # bands, spines and taps
     rect metal1 0 0 $width $band
     tap p 0.5 0.5 [expr {$width - 0.5}] 1.5
@@ -1080,7 +1106,6 @@ proc segdrv::draw {cell sizes plan_array} {
     set p1_bus_y1 [expr {[dict get [lindex $stages 0] p bottom] - 0.2 - $source_bus}]
     rect metal1 $vdd_x1 $p1_bus_y1 $vdd_x2 $vdd_y2
 
-    set vdrv_line_y1 [expr {[dict get [lindex $stages 1] y] - 0.3}]
     rect metal2 $vdrv_x1 $vdrv_line_y1 $vdrv_x2 [expr {$vdrv_y2 - 0.4}]
     via1 [expr {$vdrv_x1 + 0.1}] [expr {$vdrv_y1 + 0.3}] [expr {$vdrv_x2 - 0.1}] [expr {$vdrv_y2 - 0.4}]
 
@@ -1092,15 +1117,18 @@ proc segdrv::draw {cell sizes plan_array} {
     # ports
     label_port in metal2 1 [expr {$xc - $half_in}] 0 [expr {$xc + $half_in}] 0.5
     label_port out metal2 2 $out_x1 [expr {$height - 0.5}] $out_x2 $height
-    label_port vdd metal1 3 0 $vdd_y1 $width $vdd_y2
-    label_port vdrv metal1 4 0 $vdrv_y1 $width $vdrv_y2
-    label_port vss metal1 5 0 0 $width $band
+    label_port stage1 metal3 3 [expr {$width - 0.5}] [expr {$s1_y - 0.3}] $width [expr {$s1_y + 0.3}]
+    label_port stage3 metal3 4 [expr {$width - 0.5}] [expr {$s3_y - 0.5}] $width [expr {$s3_y + 0.5}]
+    label_port vdd metal1 5 0 $vdd_y1 $width $vdd_y2
+    label_port vdrv metal1 6 0 $vdrv_y1 $width $vdrv_y2
+    label_port vss metal1 7 0 0 $width $band
     box values [u 0] [u $vssf_y1] [u $width] [u $vssf_y2]
     label vss c metal1
 
     select top cell
     puts "$cell: [format %.3f $width] x [format %.3f $height] um"
     puts "$cell: in x [format %.2f [expr {$xc - $half_in}]]..[format %.2f [expr {$xc + $half_in}]], out x [format %.2f $out_x1]..[format %.2f $out_x2]"
+    puts "$cell: stage1 y [format %.2f $s1_y], stage3 y [format %.2f $s3_y]"
     puts "$cell: vss [format %.2f 0]..[format %.2f $band], vdd [format %.2f $vdd_y1]..[format %.2f $vdd_y2], vss [format %.2f $vssf_y1]..[format %.2f $vssf_y2], vdrv [format %.2f $vdrv_y1]..[format %.2f $vdrv_y2]"
 }
 
@@ -1112,15 +1140,368 @@ proc draw_segdrv_lsb {} {
     segdrv::draw segdrv_lsb segdrv_lsb segdrv_plan
 }
 
+# device sizes as total width (um), fingers and length (um)
+array set ::coupling_msb {
+    XMPE1 {0.8 1 0.15}
+    XMPE2 {0.8 1 0.15}
+    XMNE1 {0.8 1 0.15}
+    XMNE2 {0.8 1 0.15}
+    XMPN1 {1.6 1 0.15}
+    XMPN2 {1.6 1 0.15}
+    XMNN1 {0.8 1 0.15}
+    XMNN2 {0.8 1 0.15}
+    XMPH  {256 64 0.15}
+    XMPA  {64 16 0.18}
+    XMPB  {64 16 0.18}
+    XMNA  {25.28 8 0.15}
+    XMNB  {25.28 8 0.15}
+    XMNF  {202 40 0.15}
+}
+
+array set ::coupling_lsb {
+    XMPE1 {0.5 1 0.15}
+    XMPE2 {0.5 1 0.15}
+    XMNE1 {0.5 1 0.15}
+    XMNE2 {0.5 1 0.15}
+    XMPN1 {1.0 1 0.15}
+    XMPN2 {1.0 1 0.15}
+    XMNN1 {0.5 1 0.15}
+    XMNN2 {0.5 1 0.15}
+    XMPH  {160 40 0.15}
+    XMPA  {40 10 0.18}
+    XMPB  {40 10 0.18}
+    XMNA  {15.8 5 0.15}
+    XMNB  {15.8 5 0.15}
+    XMNF  {126.25 25 0.15}
+}
+
+namespace eval coupling {
+    variable gap 1.0
+    variable bus 1.0
+    # stage-1 drops sit this far either side of the centre line
+    variable input_offset 4.0
+}
+
+# two devices about the centre line, the b device the mirror image of the a device
+proc coupling::pair {names type w nf_left nf_right l xc y} {
+    variable gap
+    lassign $names left right
+    set a [segdrv::device $left $type $w $nf_left $l [expr {$xc - $gap - [segdrv::width_of $nf_left $l] / 2.0}] $y]
+    set b [segdrv::device $right $type $w $nf_right $l [expr {$xc + $gap + [segdrv::width_of $nf_right $l] / 2.0}] $y]
+    lassign [segdrv::joiner $a right] a1 a2
+    lassign [segdrv::joiner $b left] b1 b2
+    segdrv::gate_bars $a [dict get $a left] $a2
+    segdrv::gate_bars $b $b1 [dict get $b right]
+    dict set a joiner [list $a1 $a2]
+    dict set b joiner [list $b1 $b2]
+    return [list $a $b]
+}
+
+# source columns of the b device: its mirror image puts them on odd columns when nf is odd
+proc coupling::source_of {dev mirrored} {
+    if {$mirrored && [dict get $dev nf] % 2} {return odd}
+    return even
+}
+
+proc coupling::drain_of {dev mirrored} {
+    return [expr {[source_of $dev $mirrored] eq "even" ? "odd" : "even"}]
+}
+
+# single-finger logic device, placed by its top edge
+proc coupling::single {name type sizes x top} {
+    lassign [segdrv::size $sizes $name] w nf l
+    return [segdrv::device $name $type $w $nf $l $x [expr {$top - $w / 2.0}]]
+}
+
+proc coupling::column {dev index} {
+    return [lindex [dict get $dev columns] $index]
+}
+
+# met1 column of one contact up or down to y
+proc coupling::riser {dev index y} {
+    set x [column $dev $index]
+    if {$y > [dict get $dev y]} {
+        segdrv::rect metal1 [expr {$x - 0.115}] [dict get $dev top] [expr {$x + 0.115}] $y
+    } else {
+        segdrv::rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [dict get $dev bottom]
+    }
+}
+
+proc coupling::via {x y} {
+    segdrv::via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc coupling::contact {x y} {
+    segdrv::mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# levels, in the cell's own um from the bottom of the converter row: the converter's
+# vdd band (cv_vdd), the driver's vss and vdrv bands (drv_vss, drv_vdrv), and the
+# heights of the driver's stage1 and stage3 ports
+proc coupling::draw {cell sizes levels} {
+    variable gap
+    variable bus
+    variable input_offset
+    upvar #0 $sizes s
+    foreach {a b} {XMPE1 XMPE2 XMNE1 XMNE2 XMPN1 XMPN2 XMNN1 XMNN2 XMPA XMPB XMNA XMNB} {
+        if {$s($a) ne $s($b)} {
+            error "$cell: $a and $b must be of one size"
+        }
+    }
+    lassign [dict get $levels cv_vdd] cv_vdd1 cv_vdd2
+    lassign [dict get $levels drv_vss] vss1 vss2
+    lassign [dict get $levels drv_vdrv] vdrv1 vdrv2
+    set s1 [dict get $levels stage1]
+    set s3 [dict get $levels stage3]
+
+    lassign [segdrv::size $sizes XMPH] wh nfh lh
+    set nfh_left [expr {($nfh + 1) / 2}]
+    set width [expr {2 * ($gap + [segdrv::width_of $nfh_left $lh] + 1.0)}]
+    set xc [expr {$width / 2.0}]
+    set x_a [expr {$xc - $input_offset}]
+    set x_b [expr {$xc + $input_offset}]
+    set x_enable [expr {$xc - 0.55}]
+    set x_disable $xc
+
+    cellname create $cell
+    load $cell
+    snap internal
+    units internal
+    box values 0 0 0 0
+
+    # footer on the driver's vss band, its halves joined in the middle where enable lands
+    lassign [segdrv::size $sizes XMNF] wf nff lf
+    set f_y [expr {$vss2 + 0.6 + $wf / 2.0}]
+    set nff_left [expr {($nff + 1) / 2}]
+    lassign [pair {XMNFA XMNFB} nfet $wf $nff_left [expr {$nff - $nff_left}] $lf $xc $f_y] fa fb
+    segdrv::rect locali [lindex [dict get $fa joiner] 0] [expr {$f_y - 0.2}] \
+        [lindex [dict get $fb joiner] 1] [expr {$f_y + 0.2}]
+    set foot_y1 [expr {[dict get $fa top] + 0.2}]
+    set foot_y2 [expr {$foot_y1 + $bus}]
+    foreach dev [list $fa $fb] {
+        segdrv::columns $dev even [expr {$vss2 - 0.2}]
+        segdrv::columns $dev odd $foot_y1
+    }
+
+    # cross-coupled nmos on the footer
+    lassign [segdrv::size $sizes XMNA] wn nfn ln
+    set n_y [expr {$foot_y2 + 0.2 + $wn / 2.0}]
+    lassign [pair {XMNA XMNB} nfet $wn $nfn $nfn $ln $xc $n_y] na nb
+    set n_drain_y1 [expr {[dict get $na top] + 0.2}]
+    set n_drain_y2 [expr {$n_drain_y1 + $bus}]
+    foreach dev [list $na $nb] mirrored {0 1} {
+        segdrv::columns $dev [source_of $dev $mirrored] $foot_y1
+        segdrv::columns $dev [drain_of $dev $mirrored] $n_drain_y1
+        lassign [segdrv::column_span $dev [drain_of $dev $mirrored]] x1 x2
+        segdrv::rect metal1 $x1 $n_drain_y1 $x2 $n_drain_y2
+    }
+    segdrv::rect metal1 [lindex [segdrv::column_span $fa odd] 0] $foot_y1 \
+        [lindex [segdrv::column_span $fb odd] 1] $foot_y2
+
+    # header under the vdrv band and the cross-coupled pmos below it, halves joined where disable lands
+    set h_y [expr {$vdrv1 - 0.55 - $wh / 2.0}]
+    lassign [pair {XMPHA XMPHB} pfet $wh $nfh_left [expr {$nfh - $nfh_left}] $lh $xc $h_y] ha hb
+    segdrv::rect locali [lindex [dict get $ha joiner] 0] [expr {$h_y - 0.2}] \
+        [lindex [dict get $hb joiner] 1] [expr {$h_y + 0.2}]
+    set head_y2 [expr {[dict get $ha bottom] - 0.2}]
+    set head_y1 [expr {$head_y2 - $bus}]
+    foreach dev [list $ha $hb] {
+        segdrv::columns $dev even [expr {$vdrv1 + 0.2}]
+        segdrv::columns $dev odd $head_y2
+    }
+
+    lassign [segdrv::size $sizes XMPA] wp nfp lp
+    set p_y [expr {$head_y1 - 0.2 - $wp / 2.0}]
+    lassign [pair {XMPA XMPB} pfet $wp $nfp $nfp $lp $xc $p_y] pa pb
+    set p_drain_y2 [expr {[dict get $pa bottom] - 0.2}]
+    set p_drain_y1 [expr {$p_drain_y2 - $bus}]
+    foreach dev [list $pa $pb] mirrored {0 1} {
+        segdrv::columns $dev [source_of $dev $mirrored] $head_y1
+        segdrv::columns $dev [drain_of $dev $mirrored] $p_drain_y2
+        lassign [segdrv::column_span $dev [drain_of $dev $mirrored]] x1 x2
+        segdrv::rect metal1 $x1 $p_drain_y1 $x2 $p_drain_y2
+    }
+    segdrv::rect metal1 [lindex [segdrv::column_span $ha odd] 0] $head_y1 \
+        [lindex [segdrv::column_span $hb odd] 1] $head_y2
+    if {$n_drain_y2 > $s3 - 1.2 || $p_drain_y1 < $s3 + 1.2} {
+        error "$cell: no room between the drain buses for the stage-3 crossing"
+    }
+
+    # each side's gates on a met1 spine over its joiners, driven from the other side
+    set spines {}
+    foreach n [list $na $nb] p [list $pa $pb] {
+        lassign [dict get $n joiner] j1 j2
+        set x [expr {($j1 + $j2) / 2.0}]
+        segdrv::rect metal1 [expr {$x - 0.2}] [dict get $n y] [expr {$x + 0.2}] [dict get $p y]
+        contact $x [dict get $n y]
+        contact $x [dict get $p y]
+        lappend spines $x
+    }
+    lassign $spines x_spine_a x_spine_b
+
+    # each side's drains joined at its first drain column, and up to the stage-3 line
+    foreach n [list $na $nb] mirrored {0 1} {
+        set x [column $n [expr {$mirrored ? [dict get $n nf] - 1 : 1}]]
+        segdrv::rect metal1 [expr {$x - 0.3}] $n_drain_y1 [expr {$x + 0.3}] $p_drain_y2
+        segdrv::via1 [expr {$x - 0.13}] [expr {$s3 - 0.25}] [expr {$x + 0.13}] [expr {$s3 + 0.25}]
+        segdrv::via2 [expr {$x - 0.15}] [expr {$s3 - 0.3}] [expr {$x + 0.15}] [expr {$s3 + 0.3}]
+    }
+
+    # stage-3 lines cross over the middle, a above b, each to the far side's spine
+    segdrv::rect metal3 0 [expr {$s3 - 0.5}] [expr {$x_spine_a - 0.63}] [expr {$s3 + 0.5}]
+    segdrv::rect metal3 [expr {$x_spine_a - 1.2}] [expr {$s3 + 0.25}] [expr {$x_spine_b + 0.3}] [expr {$s3 + 0.75}]
+    segdrv::rect metal3 [expr {$x_spine_b + 0.63}] [expr {$s3 - 0.5}] $width [expr {$s3 + 0.5}]
+    segdrv::rect metal3 [expr {$x_spine_a - 0.3}] [expr {$s3 - 0.75}] [expr {$x_spine_b + 1.2}] [expr {$s3 - 0.25}]
+    foreach x [list $x_spine_b $x_spine_a] y [list [expr {$s3 + 0.5}] [expr {$s3 - 0.5}]] {
+        via $x $y
+        segdrv::via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+
+    # stage-1 lines in from the edges, down to the gates on met2
+    segdrv::rect metal3 0 [expr {$s1 - 0.3}] [expr {$x_a + 0.3}] [expr {$s1 + 0.3}]
+    segdrv::rect metal3 [expr {$x_b - 0.3}] [expr {$s1 - 0.3}] $width [expr {$s1 + 0.3}]
+    foreach x [list $x_a $x_b] {
+        segdrv::via2 [expr {$x - 0.15}] [expr {$s1 - 0.15}] [expr {$x + 0.15}] [expr {$s1 + 0.15}]
+    }
+
+    # nand pull-downs under the driver's vss band and nor pull-ups on the converter's vdd band,
+    # a inputs left of the centre line and b inputs right
+    set offsets {-2.4 -0.9 0.9 2.4}
+    set logic {}
+    set names {XMPE1 XMPN1 XMPN2 XMPE2}
+    set p_width 0
+    foreach name $names {set p_width [expr {max($p_width, [lindex [segdrv::size $sizes $name] 0])}]}
+    set p_top [expr {$cv_vdd2 + 1.0 + $p_width}]
+    foreach name $names offset $offsets {
+        dict set logic $name [single $name pfet $sizes [expr {$xc + $offset}] $p_top]
+    }
+    set names {XMNN1 XMNE1 XMNE2 XMNN2}
+    set n_top [expr {$vss1 - 0.9}]
+    foreach name $names offset $offsets {
+        dict set logic $name [single $name nfet $sizes [expr {$xc + $offset}] $n_top]
+    }
+    dict with logic {}
+    set n_bottom $n_top
+    foreach name $names {set n_bottom [expr {min($n_bottom, [dict get [dict get $logic $name] bottom])}]}
+    set y_stub [expr {$p_top + 0.85}]
+    set y_pullup [expr {$p_top + 1.45}]
+    set y_enable [expr {$n_bottom - 0.45}]
+    set y_disable [expr {$y_enable - 0.65}]
+    if {$y_disable - $y_pullup < 0.5} {
+        error "$cell: no room for the logic between the converter's vdd band and the driver's vss band"
+    }
+
+    # nmos gates on their bottom pads and pmos gates on their top pads, a and b to their drops
+    foreach {first last x side} [list $XMNN1 $XMNE1 $x_a bar_bottom $XMNE2 $XMNN2 $x_b bar_bottom \
+            $XMPE1 $XMPN1 $x_a bar_top $XMPN2 $XMPE2 $x_b bar_top] {
+        lassign [dict get $first $side] y1 y2
+        set x1 [expr {min($x - 0.2, [lindex [dict get $first gates] 0] - 0.165)}]
+        set x2 [expr {max($x + 0.2, [lindex [dict get $last gates] 0] + 0.165)}]
+        segdrv::rect locali $x1 $y1 $x2 $y2
+        contact $x [expr {($y1 + $y2) / 2.0}]
+        via $x [expr {($y1 + $y2) / 2.0}]
+    }
+    foreach x [list $x_a $x_b] {
+        segdrv::rect metal2 [expr {$x - 0.15}] [expr {[lindex [dict get $XMPE1 bar_top] 0] + 0.1}] \
+            [expr {$x + 0.15}] [expr {$s1 + 0.15}]
+    }
+
+    # nand: series pair with its middle node above, sources up to vss
+    set y_nand [expr {$n_top + 0.45}]
+    riser $XMNE1 1 [expr {$y_nand + 0.15}]
+    riser $XMNE2 0 [expr {$y_nand + 0.15}]
+    segdrv::rect metal1 [expr {[column $XMNE1 1] - 0.115}] [expr {$y_nand - 0.15}] \
+        [expr {[column $XMNE2 0] + 0.115}] [expr {$y_nand + 0.15}]
+    foreach {dev index} [list $XMNE2 1 $XMNN1 0 $XMNN2 1] {
+        riser $dev $index [expr {$vss1 + 0.2}]
+    }
+    riser $XMNE1 0 [expr {$y_enable - 0.19}]
+    segdrv::rect metal1 [expr {[column $XMNE1 0] - 0.115}] [expr {$y_enable - 0.19}] \
+        [expr {$x_enable + 0.19}] [expr {$y_enable + 0.19}]
+    via $x_enable $y_enable
+    riser $XMNN1 1 [expr {$y_disable - 0.15}]
+    riser $XMNN2 0 [expr {$y_disable - 0.15}]
+    segdrv::rect metal1 [expr {[column $XMNN1 1] - 0.115}] [expr {$y_disable - 0.15}] \
+        [expr {[column $XMNN2 0] + 0.115}] [expr {$y_disable + 0.15}]
+    via $x_disable $y_disable
+
+    # nor: series pair with its middle node below, nand pull-ups in parallel beside it
+    set y_norm [expr {$cv_vdd2 + 0.5}]
+    riser $XMPN1 1 [expr {$y_norm - 0.15}]
+    riser $XMPN2 0 [expr {$y_norm - 0.15}]
+    segdrv::rect metal1 [expr {[column $XMPN1 1] - 0.115}] [expr {$y_norm - 0.15}] \
+        [expr {[column $XMPN2 0] + 0.115}] [expr {$y_norm + 0.15}]
+    foreach {dev index} [list $XMPE1 0 $XMPN1 0 $XMPE2 1] {
+        riser $dev $index [expr {$cv_vdd2 - 0.2}]
+    }
+    riser $XMPN2 1 [expr {$y_stub + 0.19}]
+    segdrv::rect metal1 [expr {$x_disable - 0.19}] [expr {$y_stub - 0.19}] \
+        [expr {[column $XMPN2 1] + 0.115}] [expr {$y_stub + 0.19}]
+    via $x_disable $y_stub
+    riser $XMPE1 1 [expr {$y_pullup + 0.15}]
+    riser $XMPE2 0 [expr {$y_pullup + 0.15}]
+    segdrv::rect metal1 [expr {[column $XMPE1 1] - 0.115}] [expr {$y_pullup - 0.15}] \
+        [expr {[column $XMPE2 0] + 0.115}] [expr {$y_pullup + 0.15}]
+    via $x_enable $y_pullup
+
+    # enable up to the footer, disable up to the header
+    segdrv::rect metal2 [expr {$x_enable - 0.15}] $y_pullup [expr {$x_enable + 0.15}] $f_y
+    contact $x_enable $f_y
+    via $x_enable $f_y
+    segdrv::rect metal2 [expr {$x_disable - 0.15}] $y_stub [expr {$x_disable + 0.15}] $h_y
+    contact $x_disable $h_y
+    via $x_disable $h_y
+
+    # bands, wells and taps
+    foreach band [list [list $cv_vdd1 $cv_vdd2] [list $vss1 $vss2] [list $vdrv1 $vdrv2]] {
+        segdrv::rect metal1 0 [lindex $band 0] $width [lindex $band 1]
+    }
+    segdrv::tap p 0.5 [expr {$vss1 + 0.5}] [expr {$width - 0.5}] [expr {$vss2 - 0.5}]
+    set well_x1 [expr {[dict get $XMPE1 left] - 0.6}]
+    set well_x2 [expr {[dict get $XMPE2 right] + 0.6}]
+    segdrv::tap n [expr {$well_x1 + 0.4}] [expr {$cv_vdd1 + 0.6}] [expr {$well_x2 - 0.4}] [expr {$cv_vdd1 + 1.4}]
+    segdrv::rect nwell $well_x1 [expr {$cv_vdd1 + 0.3}] $well_x2 [expr {$p_top + 0.6}]
+    set well_x1 [expr {[dict get $ha left] - 0.6}]
+    set well_x2 [expr {[dict get $hb right] + 0.6}]
+    segdrv::tap n [expr {$well_x1 + 0.4}] [expr {$vdrv1 + 0.8}] [expr {$well_x2 - 0.4}] [expr {$vdrv1 + 1.6}]
+    segdrv::rect nwell $well_x1 [expr {[dict get $pa bottom] - 0.5}] $well_x2 $vdrv2
+
+    # ports
+    segdrv::label_port stage1_a metal3 1 0 [expr {$s1 - 0.3}] 0.5 [expr {$s1 + 0.3}]
+    segdrv::label_port stage1_b metal3 2 [expr {$width - 0.5}] [expr {$s1 - 0.3}] $width [expr {$s1 + 0.3}]
+    segdrv::label_port stage3_a metal3 3 0 [expr {$s3 - 0.5}] 0.5 [expr {$s3 + 0.5}]
+    segdrv::label_port stage3_b metal3 4 [expr {$width - 0.5}] [expr {$s3 - 0.5}] $width [expr {$s3 + 0.5}]
+    segdrv::label_port vdd metal1 5 0 $cv_vdd1 $width $cv_vdd2
+    segdrv::label_port vdrv metal1 6 0 $vdrv1 $width $vdrv2
+    segdrv::label_port vss metal1 7 0 $vss1 $width $vss2
+
+    select top cell
+    puts "$cell: [format %.3f $width] x [format %.3f $vdrv2] um"
+    return $width
+}
+
+proc draw_coupling_msb {levels} {
+    return [coupling::draw coupling_msb coupling_msb $levels]
+}
+
+proc draw_coupling_lsb {levels} {
+    return [coupling::draw coupling_lsb coupling_lsb $levels]
+}
+
 namespace eval core {
     variable pitch 60.0
-    # lane name, driver cell, converter inp, inn and ibias nets, segment output
+    # lane name, driver cell, converter inp, inn and ibias nets, segment output.
+    # Each bit's coupling cell stands between its lanes, and arm B is drawn as
+    # the mirror image of arm A about it.
     variable lanes {
         a_msb segdrv_msb rx_msb_p rx_msb_n ib_cv0 seg_a_msb
-        a_lsb segdrv_lsb rx_lsb_p rx_lsb_n ib_cv1 seg_a_lsb
         b_msb segdrv_msb rx_msb_n rx_msb_p ib_cv2 seg_b_msb
+        a_lsb segdrv_lsb rx_lsb_p rx_lsb_n ib_cv1 seg_a_lsb
         b_lsb segdrv_lsb rx_lsb_n rx_lsb_p ib_cv3 seg_b_lsb
     }
+    variable couplings {segdrv_msb coupling_msb segdrv_lsb coupling_lsb}
+    # converter-to-driver supply risers, from the lane's outer edge
+    variable joins {vss 3.0 vdd 5.0}
     variable ports {rx_msb_p rx_msb_n rx_lsb_p rx_lsb_n ib_cv0 ib_cv1 ib_cv2 ib_cv3 pd
         seg_a_msb seg_a_lsb seg_b_msb seg_b_lsb vdd vdrv vss}
 
@@ -1203,10 +1584,10 @@ proc core::converter_geometry {} {
         lassign [label_box $name] x1 y1 x2 y2
         dict set g $name [expr {($x1 + $x2) / 2.0 - $x0}]
     }
-    foreach name {vss vdd vdrv} {
+    foreach name {vss vdd} {
         lassign [label_box $name] x1 y1 x2 y2
         if {$y2 - $y1 < 1.0} {
-            error "core: no $name band found in $cell"
+            error "core: no $name band found in cml2cmos"
         }
         dict set g band_$name [list [expr {$y1 - $y0}] [expr {$y2 - $y0}]]
     }
@@ -1215,7 +1596,7 @@ proc core::converter_geometry {} {
 
 # the driver has two vss bands, told apart by where they sit about vdd.
 # Labels are found only when wholly inside the window, and the in pin that
-# shares the lower window lies within the vss band.
+# shares the lower window lies within the vss band, below the stage ports.
 proc core::driver_geometry {cell} {
     set g [measure $cell]
     set x0 [dict get $g x]
@@ -1224,13 +1605,19 @@ proc core::driver_geometry {cell} {
     dict set g in [expr {($x1 + $x2) / 2.0 - $x0}]
     lassign [label_box out] x1 y1 x2 y2
     dict set g out [list [expr {$x1 - $x0}] [expr {$x2 - $x0}]]
+    foreach name {stage1 stage3} {
+        lassign [label_box $name] x1 y1 x2 y2
+        dict set g $name [expr {($y1 + $y2) / 2.0 - $y0}]
+    }
     foreach name {vdd vdrv} {
         lassign [label_box $name] x1 y1 x2 y2
         dict set g band_$name [list [expr {$y1 - $y0}] [expr {$y2 - $y0}]]
     }
     lassign [dict get $g band_vdd] vdd1 vdd2
     lassign [dict get $g band_vdrv] vdrv1 vdrv2
-    foreach name {vss vssf} lo [list 0 [expr {$vdd2 + 0.01}]] hi [list [expr {$vdd1 - 0.01}] [expr {$vdrv1 - 0.01}]] {
+    lassign [label_box stage1] x1 stage1_y1 x2 y2
+    set vss_hi [expr {min($vdd1, $stage1_y1 - $y0) - 0.01}]
+    foreach name {vss vssf} lo [list 0 [expr {$vdd2 + 0.01}]] hi [list $vss_hi [expr {$vdrv1 - 0.01}]] {
         lassign [labels_in $x0 [expr {$y0 + $lo}] [expr {$x0 + [dict get $g w]}] [expr {$y0 + $hi}]] x1 y1 x2 y2
         if {$y2 - $y1 < 1.0} {
             error "core: no $name band found in $cell"
@@ -1308,6 +1695,14 @@ proc core::stack {x band strap} {
     rect via3 [expr {$x + 0.05}] [expr {$s1 + 0.2}] [expr {$x2 - 0.1}] [expr {$s2 - 0.2}]
 }
 
+# x in the core of a point at x local in a lane, drawn mirrored or not
+proc core::at {x mirrored span local} {
+    if {$mirrored} {
+        return [expr {$x + $span - $local}]
+    }
+    return [expr {$x + $local}]
+}
+
 # met3 riser between two met4 straps
 proc core::riser {x from to} {
     variable stack_half
@@ -1377,6 +1772,8 @@ proc core::dummies {kind x y1 y2 side straps} {
 proc core::draw {} {
     variable pitch
     variable lanes
+    variable couplings
+    variable joins
     variable channel
     variable trunk_width
     variable trunk_pitch
@@ -1410,7 +1807,7 @@ proc core::draw {} {
     if {max($w_cv, $w_drv) > $pitch - 1.0} {
         error "core: a lane is wider than the $pitch um pitch allows"
     }
-    set lane_count [expr {[llength $lanes] / 6}]
+    set gap [expr {$pitch - $w_drv}]
 
     # floorplan: receiver channel, converter row, driver row
     set n_lines [llength $channel]
@@ -1419,13 +1816,47 @@ proc core::draw {} {
     set y_drv [snap [expr {$y_cv + $h_cv + $row_gap}]]
     set height [snap [expr {$y_drv + $h_drv}]]
     set dummy_width 3.0
-    # the end dummies stand where the next lane's cells would be
-    set x_lane [snap [expr {$margin + $dummy_width + $pitch - $w_cv}]]
-    set x_end [expr {$x_lane + $lane_count * $pitch}]
-    set width [snap [expr {$x_end + $dummy_width + $margin}]]
+
+    # coupling cells span both rows on the converter's and the driver's rails,
+    # and meet the drivers' stage ports at their edges
+    set rise [expr {$y_drv - $y_cv}]
+    set coupling_geometry {}
+    foreach {driver cell} $couplings {
+        set g [dict get $drivers $driver]
+        set levels [dict create cv_vdd [dict get $cv band_vdd]]
+        foreach name {vss vdrv} {
+            lassign [dict get $g band_$name] b1 b2
+            dict set levels drv_$name [list [expr {$rise + $b1}] [expr {$rise + $b2}]]
+        }
+        foreach name {stage1 stage3} {
+            dict set levels $name [expr {$rise + [dict get $g $name]}]
+        }
+        set w [draw_$cell $levels]
+        dict set coupling_geometry $cell [dict create x 0 y 0 w $w h [expr {$rise + $h_drv}] \
+            band_vdd [dict get $levels cv_vdd] \
+            band_vss [dict get $levels drv_vss] band_vdrv [dict get $levels drv_vdrv]]
+    }
+
+    # lanes left to right, each A lane followed by its bit's coupling cell
+    set x [snap [expr {$margin + $dummy_width + $gap}]]
+    set x_first $x
+    set placements {}
+    foreach {lane driver inp inn ibias seg} $lanes {
+        set mirrored [string match b_* $lane]
+        dict set placements $lane [list $x $mirrored]
+        if {$mirrored} {
+            set x_end [expr {$x + $w_drv}]
+            set x [expr {$x + $pitch}]
+        } else {
+            set cell [dict get $couplings $driver]
+            dict set placements $cell [expr {$x + $w_drv}]
+            set x [expr {$x + $w_drv + [dict get $coupling_geometry $cell w]}]
+        }
+    }
+    set width [snap [expr {$x_end + $gap + $dummy_width + $margin}]]
 
     # strap levels: converter bands, and the bands of the taller driver
-    foreach name {vss vdd vdrv} {
+    foreach name {vss vdd} {
         lassign [dict get $cv band_$name] b1 b2
         set strap_cv($name) [list [expr {$y_cv + $b1}] [expr {$y_cv + $b2}]]
     }
@@ -1434,18 +1865,15 @@ proc core::draw {} {
         set strap_drv($name) [list [expr {$y_drv + $b1}] [expr {$y_drv + $b2}]]
     }
 
-    # stacks keep clear of the riser columns in the converter gaps
-    set gap_center [expr {($w_cv + $pitch) / 2.0}]
-    set joins {}
-    foreach name {vss vdd vdrv} offset {-2.0 0.0 2.0} {
-        lappend joins $name [snap [expr {$gap_center + $offset}]]
-    }
+    # stacks keep clear of the riser columns at the lanes' outer edges
     set converter_spans {}
-    foreach name {vss vdd vdrv} {
+    set reserved {}
+    foreach name {vss vdd} {
         set band [dict get $cv band_$name]
         lappend converter_spans $name $band $band
+        lappend reserved [dict get $joins $name] [list [lindex $band 0] 1e9]
     }
-    set converter_spots [spots cml2cmos $cv $converter_spans {}]
+    set converter_spots [spots cml2cmos $cv $converter_spans $reserved]
     dict for {cell g} $drivers {
         set reserved {}
         foreach {name x} $joins {
@@ -1461,27 +1889,58 @@ proc core::draw {} {
         }
         dict set driver_spots $cell [spots $cell $g $spans $reserved]
     }
+    set coupling_straps [list vdd $strap_cv(vdd) vss $strap_drv(vss) vdrv $strap_drv(vdrv)]
+    dict for {cell g} $coupling_geometry {
+        set spans {}
+        foreach {name strap} $coupling_straps {
+            set band [dict get $g band_$name]
+            lappend spans $name $band $band
+        }
+        dict set coupling_spots $cell [spots $cell $g $spans {}]
+    }
 
     cellname create core
     load core
     drc off
     box values 0 0 0 0
 
-    # lanes
-    set k 0
+    # coupling cells
+    dict for {cell g} $coupling_geometry {
+        set xc [dict get $placements $cell]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent ${xc}um ${y_cv}um
+        identify x$cell
+        foreach {name strap} $coupling_straps {
+            lassign [dict get $g band_$name] b1 b2
+            set band [list [expr {$y_cv + $b1}] [expr {$y_cv + $b2}]]
+            foreach spot [dict get $coupling_spots $cell $name] {
+                stack [expr {$xc + $spot}] $band $band
+            }
+        }
+    }
+
+    # lanes, arm B mirrored so that both arms meet their coupling cell alike
     foreach {lane driver inp inn ibias seg} $lanes {
-        set x [expr {$x_lane + $k * $pitch}]
+        lassign [dict get $placements $lane] x mirrored
         set g [dict get $drivers $driver]
         box values 0 0 0 0
-        getcell cml2cmos child [dict get $cv x]um [dict get $cv y]um parent ${x}um ${y_cv}um
+        if {$mirrored} {
+            getcell cml2cmos h child [dict get $cv x]um [dict get $cv y]um parent [expr {$x + $w_drv}]um ${y_cv}um
+        } else {
+            getcell cml2cmos child [dict get $cv x]um [dict get $cv y]um parent ${x}um ${y_cv}um
+        }
         identify xconv_$lane
         box values 0 0 0 0
-        getcell $driver child [dict get $g x]um [dict get $g y]um parent ${x}um ${y_drv}um
+        if {$mirrored} {
+            getcell $driver h child [dict get $g x]um [dict get $g y]um parent [expr {$x + $w_drv}]um ${y_drv}um
+        } else {
+            getcell $driver child [dict get $g x]um [dict get $g y]um parent ${x}um ${y_drv}um
+        }
         identify xdrv_$lane
 
         # converter out to driver in across the row gap
-        set x_out [expr {$x + [dict get $cv out]}]
-        set x_in [expr {$x + [dict get $g in]}]
+        set x_out [at $x $mirrored $w_drv [dict get $cv out]]
+        set x_in [at $x $mirrored $w_drv [dict get $g in]]
         set y_jog [expr {$y_cv + $h_cv + $row_gap / 2.0}]
         rect metal2 [expr {$x_out - 0.25}] [expr {$y_cv + $h_cv - 0.5}] [expr {$x_out + 0.25}] [expr {$y_jog + 0.25}]
         rect metal2 [expr {min($x_in, $x_out) - 0.25}] [expr {$y_jog - 0.25}] \
@@ -1490,15 +1949,17 @@ proc core::draw {} {
 
         # segment output up to the top edge
         lassign [dict get $g out] o1 o2
-        rect metal2 [expr {$x + $o1}] [expr {$y_drv + [dict get $g h] - 0.5}] [expr {$x + $o2}] $height
-        pin $seg metal2 [expr {$x + $o1}] [expr {$height - 0.5}] [expr {$x + $o2}] $height
+        set o1 [at $x $mirrored $w_drv $o1]
+        set o2 [at $x $mirrored $w_drv $o2]
+        rect metal2 $o1 [expr {$y_drv + [dict get $g h] - 0.5}] $o2 $height
+        pin $seg metal2 [expr {min($o1, $o2)}] [expr {$height - 0.5}] [expr {max($o1, $o2)}] $height
 
         # converter supply stacks
-        foreach name {vss vdd vdrv} {
+        foreach name {vss vdd} {
             lassign [dict get $cv band_$name] b1 b2
             set band [list [expr {$y_cv + $b1}] [expr {$y_cv + $b2}]]
             foreach spot [dict get $converter_spots $name] {
-                stack [expr {$x + $spot}] $band $band
+                stack [at $x $mirrored $w_drv $spot] $band $band
             }
         }
 
@@ -1508,15 +1969,14 @@ proc core::draw {} {
             lassign [dict get $g band_$name] b1 b2
             set band [list [expr {$y_drv + $b1}] [expr {$y_drv + $b2}]]
             foreach spot [dict get $spots $name] {
-                stack [expr {$x + $spot}] $band $strap_drv($name)
+                stack [at $x $mirrored $w_drv $spot] $band $strap_drv($name)
             }
         }
 
-        # converter straps joined to the driver straps in the gap
+        # converter straps joined to the driver straps
         foreach {name spot} $joins {
-            riser [expr {$x + $spot}] $strap_cv($name) $strap_drv($name)
+            riser [at $x $mirrored $w_drv $spot] $strap_cv($name) $strap_drv($name)
         }
-        incr k
     }
 
     # receiver channel
@@ -1524,8 +1984,8 @@ proc core::draw {} {
     for {set i 0} {$i < $n_lines} {incr i} {
         lappend y_lines [expr {$channel_bottom + $i * $trunk_pitch}]
     }
-    set trunk_x1 $x_lane
-    set trunk_x2 [expr {$x_lane + ($lane_count - 1) * $pitch + $w_drv}]
+    set trunk_x1 $x_first
+    set trunk_x2 $x_end
     # every drop runs on to the lowest trunk, so that each trunk sees the same crossings
     set drop_bottom [lindex $y_lines 1]
     foreach net $channel y $y_lines {
@@ -1536,50 +1996,47 @@ proc core::draw {} {
             pin $net metal3 $trunk_x1 $y [expr {$trunk_x1 + 1.0}] [expr {$y + $trunk_width}]
         }
     }
-    set k 0
     foreach {lane driver inp inn ibias seg} $lanes {
-        set x [expr {$x_lane + $k * $pitch}]
+        lassign [dict get $placements $lane] x mirrored
         foreach name {pd inp inn} net [list pd $inp $inn] {
-            set xp [expr {$x + [dict get $cv $name]}]
+            set xp [at $x $mirrored $w_drv [dict get $cv $name]]
             rect metal2 [expr {$xp - 0.25}] $drop_bottom [expr {$xp + 0.25}] [expr {$y_cv + 0.5}]
             set y [lindex $y_lines [lsearch $channel $net]]
             rect via2 [expr {$xp - 0.15}] [expr {$y + 0.15}] [expr {$xp + 0.15}] [expr {$y + $trunk_width - 0.15}]
         }
-        set xp [expr {$x + [dict get $cv ibias]}]
+        set xp [at $x $mirrored $w_drv [dict get $cv ibias]]
         rect metal2 [expr {$xp - 0.25}] 0 [expr {$xp + 0.25}] [expr {$y_cv + 0.5}]
         pin $ibias metal2 [expr {$xp - 0.25}] 0 [expr {$xp + 0.25}] 0.5
-        incr k
     }
 
     # supply straps on met4
     set shield_low [lindex $y_lines 0]
     set shield_high [lindex $y_lines end]
     lassign $strap_cv(vss) s1 s2
-    rect metal4 0 [expr {$shield_high + 0.1}] $width [expr {$s2 - 0.1}]
-    rect via3 0.3 [expr {$shield_high + 0.2}] [expr {$width - 0.3}] [expr {$shield_high + $trunk_width - 0.2}]
-    foreach name {vdd vdrv} {
-        lassign $strap_cv($name) s1 s2
-        rect metal4 0 [expr {$s1 + 0.1}] $width [expr {$s2 - 0.1}]
-    }
+    rect metal4 0 [expr {$shield_high + $trunk_width + 0.1}] $width [expr {$s2 - 0.1}]
+    lassign $strap_cv(vdd) s1 s2
+    rect metal4 0 [expr {$s1 + 0.1}] $width [expr {$s2 - 0.1}]
     foreach name {vss vdd vssf vdrv} {
         lassign $strap_drv($name) s1 s2
         rect metal4 0 [expr {$s1 + 0.1}] $width [expr {$s2 - 0.1}]
     }
-    # the lower shield reaches vss at both ends, clear of the trunks
+    # both shields reach vss only at the ends, clear of the trunks, so that the outer trunks load alike
     foreach x [list 0 [expr {$width - 1.2}]] {
-        rect metal4 $x [expr {$shield_low + 0.1}] [expr {$x + 1.2}] [expr {$shield_high + 0.2}]
-        rect via3 [expr {$x + 0.2}] [expr {$shield_low + 0.2}] [expr {$x + 1.0}] [expr {$shield_low + $trunk_width - 0.2}]
+        rect metal4 $x [expr {$shield_low + 0.1}] [expr {$x + 1.2}] [expr {$shield_high + $trunk_width + 0.2}]
+        foreach y [list $shield_low $shield_high] {
+            rect via3 [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 1.0}] [expr {$y + $trunk_width - 0.2}]
+        }
     }
 
-    # end dummies: n-type at the left, p-type at the right
-    set left_cv [expr {$x_lane - ($pitch - $w_cv)}]
-    set left_drv [expr {$x_lane - ($pitch - $w_drv)}]
+    # end dummies: n-type at the left, p-type at the right, one lane gap out
     set vss_straps [list $strap_cv(vss) $strap_drv(vss) $strap_drv(vssf)]
     set vdd_straps [list $strap_cv(vdd) $strap_drv(vdd)]
-    dummies n [expr {$left_cv - $dummy_width + $stack_half}] [expr {$y_cv + 0.4}] [expr {$y_cv + $h_cv - 0.4}] right $vss_straps
-    dummies n [expr {$left_drv - $dummy_width + $stack_half}] [expr {$y_drv + 0.4}] [expr {$height - 0.4}] right $vss_straps
-    dummies p [expr {$x_end + $dummy_width - $stack_half}] [expr {$y_cv + 1.0}] [expr {$y_cv + $h_cv - 1.4}] left $vdd_straps
-    dummies p [expr {$x_end + $dummy_width - $stack_half}] [expr {$y_drv + 1.0}] [expr {$height - 1.0}] left $vdd_straps
+    set x_left [expr {$x_first - $gap - $dummy_width + $stack_half}]
+    set x_right [expr {$x_end + $gap + $dummy_width - $stack_half}]
+    dummies n $x_left [expr {$y_cv + 0.4}] [expr {$y_cv + $h_cv - 0.4}] right $vss_straps
+    dummies n $x_left [expr {$y_drv + 0.4}] [expr {$height - 0.4}] right $vss_straps
+    dummies p $x_right [expr {$y_cv + 1.0}] [expr {$y_cv + $h_cv - 1.4}] left $vdd_straps
+    dummies p $x_right [expr {$y_drv + 1.0}] [expr {$height - 1.0}] left $vdd_straps
 
     # supply labels, one on each strap
     foreach {name strap} [list vss $strap_cv(vss) vdd $strap_drv(vdd) vdrv $strap_drv(vdrv)] {
@@ -1590,7 +2047,7 @@ proc core::draw {} {
     select clear
     box values 0 0 0 0
     puts "core: [format %.2f $width] x [format %.2f $height] um"
-    foreach {cell spots} [list cml2cmos $converter_spots {*}$driver_spots] {
+    foreach {cell spots} [list cml2cmos $converter_spots {*}$driver_spots {*}$coupling_spots] {
         set counts {}
         dict for {name xs} $spots {lappend counts "$name [llength $xs]"}
         puts "core: via stacks in $cell: [join $counts {, }]"

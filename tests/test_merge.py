@@ -56,3 +56,22 @@ def test_truncated_netlist_fails():
 def test_no_devices_fails():
     with pytest.raises(merge.NetlistError):
         merge.merge(".subckt empty a b\nR1 a b 1k\n.ends\n")
+
+
+@pytest.mark.parametrize("text, value", [("1.37348k", 1373.48), ("2.5u", 2.5e-6), ("3meg", 3e6), ("0.29", 0.29),
+                                         ("4f", 4e-15), ("1e-3", 1e-3)])
+def test_spice_numbers_with_suffixes(text, value):
+    assert merge.number(text) == pytest.approx(value)
+
+
+def test_suffixed_geometry_merges():
+    netlist = NETLIST.replace("ps=6 w=2", "ps=0.006k w=2000m")
+    text, before, after = merge.merge(netlist)
+    nmos = [words for words in devices(text) if words[5].endswith("nfet_01v8") and "l=0.15" in words]
+    params = dict(word.split("=") for word in nmos[0][6:])
+    assert float(params["w"]) == pytest.approx(4)
+
+
+def test_unreadable_suffix_fails():
+    with pytest.raises(merge.NetlistError):
+        merge.merge(NETLIST.replace("ad=0.5", "ad=0.5x"))
