@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 320 -130 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l4 lab=stage1}
 T {w and l doubled for 1.1 mV offset sigma} 220 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 30 0 0 {name=MN1
-W=4.2
+W=4.24
 L=0.3
 nf=8
 mult=1
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 60 0 1 {name=l8 lab=vss}
 T {w and l doubled for matching, trip near the converter midpoint} 220 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -130 0 0 {name=MP2
-W=17
+W=17.04
 L=0.18
 nf=8
 mult=1
