@@ -130,16 +130,15 @@ build/layout/core.gds: layout/core.tcl
 	    || { tail -20 ../build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "core.gds not written, see build/layout/magic.log"; exit 1; }
 
-# the core's schematic for LVS: its SPICE level without the wire-load estimates (cw_*), which only
-# the schematic view simulates, and the netlists of its children
+# the core's schematic for LVS: its SPICE level and the netlists of its children, without the
+# wire-load estimates (cw_*), which only the schematic view simulates
 lvs-netlist: build/lvs/core.spice
 
 build/lvs/core.spice: spice/core.spice build/xschem/cml2cmos.spice build/xschem/segdrv_msb.spice \
     build/xschem/coupling_msb.spice build/xschem/coupling_lsb.spice \
     build/xschem/segdrv_lsb.spice
 	@mkdir -p build/lvs
-	grep -iv '^cw_' $< > $@
-	cat $(filter-out $<,$^) >> $@
+	cat $^ | grep -iv '^cw_' > $@
 
 drc: layout lvs-netlist $(INSTALLED)
 	signoff run signoff/core.toml --only drc
