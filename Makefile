@@ -182,11 +182,12 @@ doc/plots/core.png: build/layout/core.gds layout/plot.py
 CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; \
     print(*(c["name"] for c in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]))')
 SAMPLED = ss_cold ff_hot $(filter %_vdrv_high %_vdrv_low,$(CROSSINGS))
-SWEEP = $(filter-out ss_cold ff_hot,$(CROSSINGS))
+SWEEP = $(CROSSINGS)
 
 crossings: netlist stim pex $(INSTALLED)
 	@mkdir -p build/crossings
-	-signoff sim benches/crossings.toml prbs ripple skew loop dcop pd prbs8 pd8 --samples 0 -j $(JOBS) \
+	-signoff sim benches/crossings.toml prbs ripple skew loop dcop pd idle railoff prbs8 pd8 idle8 railoff8 \
+	    --samples 0 -j $(JOBS) \
 	    --corner $(subst $(space),$(comma),$(strip $(SWEEP))) --out build/crossings/all \
 	    > build/crossings/all.log 2>&1
 	for corner in $(SAMPLED); do \
@@ -195,7 +196,7 @@ crossings: netlist stim pex $(INSTALLED)
 	done
 	$(PYTHON) -m bedpam.crossings benches/crossings.toml build/crossings -o doc/crossings.rst \
 	    --sweep $(subst $(space),$(comma),$(strip $(SWEEP))) \
-	    --run "\`\`make crossings\`\` at commit $$(git rev-parse --short HEAD) (signoff sim on the extracted core with parallel fingers merged, receivers and bias schematic)"
+	    --run "\`\`make crossings\`\` at commit $$(git rev-parse --short HEAD) (signoff sim on the extracted core with parallel fingers merged, receivers and bias schematic, the PAM-8 variant on the schematic)"
 
 # the skew's mismatch split by block at one corner, on the schematic: for each block of
 # bedpam/mismatch.py its samples with every other cell's mismatch off, then every block's on. A

@@ -47,6 +47,31 @@ def skew(time, traces, description):
     return worst * 1e12
 
 
+def duty_cycle(time, traces, description):
+    """Largest rise-minus-fall delay of a segment, signed, from the edges of the skew pattern.
+
+    Each delay is taken from the nominal symbol boundary to the crossing at half
+    the DC rail, after the first symbols.
+    """
+    require_pam4(description, "rise-minus-fall delay")
+    bits = lane_bits(description["symbols"])
+    threshold = 0.5 * float(np.median(traces["vdrv_dc"]))
+    start, unit = description["start"], description["unit"]
+    largest = None
+    for name in SEGMENTS:
+        edges = matched_edges(time, traces[name], bits[name], description, threshold)
+        delays = {1: [], 0: []}
+        for index, instant in edges.items():
+            if index >= SETTLE_SYMBOLS:
+                delays[int(bits[name][index])].append(instant - (start + index * unit))
+        if not delays[1] or not delays[0]:
+            raise WaveformError(f"{name} has no {'rising' if not delays[1] else 'falling'} edge to compare")
+        value = float(np.mean(delays[1]) - np.mean(delays[0]))
+        if largest is None or abs(value) > abs(largest):
+            largest = value
+    return largest * 1e12
+
+
 def displacement(time_on, traces_on, time_off, traces_off, description):
     """Peak-to-peak of the edge-by-edge time difference with and without ripple.
 
@@ -226,7 +251,7 @@ def main(argv=None):
             figures = {"edge_ps": slowest_edge(time, traces, description)}
         elif args.command == "skew":
             time, traces = read_raw(args.raw, names)
-            figures = {"skew_ps": skew(time, traces, description)}
+            figures = {"skew_ps": skew(time, traces, description), "dcd_ps": duty_cycle(time, traces, description)}
         else:
             time_on, traces_on = read_raw(args.raw_on, names)
             time_off, traces_off = read_raw(args.raw_off, names)

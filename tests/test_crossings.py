@@ -38,12 +38,21 @@ corners = ["fs_hot"]
 """
 
 
-def runs(tmp_path, values, sample_values=None):
+# the extra figures of each crossing's skew and prbs runs, as their post steps print them
+PRINTED = {"skew": "skew_ps = 7\ndcd_ps = 3.5\ndcd_ps = -6.25\ndcd_ps = 1\n",
+           "prbs": "rlm = 0.95\npreshoot_mv = 71\npreshoot_mv = 104\npreshoot_mv = 98\n"}
+
+
+def runs(tmp_path, values, sample_values=None, printed=("sf_cold", "fs_hot")):
     config = tmp_path / "crossings.toml"
     config.write_text(CONFIG)
     spec = tmp_path / "runs" / "all" / "spec"
     spec.mkdir(parents=True)
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
+    for corner in printed:
+        for bench, text in PRINTED.items():
+            (spec / bench / corner).mkdir(parents=True)
+            (spec / bench / corner / "post.log").write_text(text)
     if sample_values is not None:
         folder = tmp_path / "runs" / "samples_fs_hot" / "spec"
         folder.mkdir(parents=True)
@@ -66,7 +75,7 @@ def test_worst_value_per_crossing_by_direction(tmp_path):
     rows = {cells[0]: cells[1:] for cells in lines}
     assert rows["sf_cold"][:2] == ["0.93", "18.5"]
     assert rows["sf_cold"][2] == "not run"
-    assert rows["fs_hot"] == ["0.97", "7", "31.5 (missed)"]
+    assert rows["fs_hot"] == ["0.97", "7", "31.5 (missed)", "-6.25", "104"]
     assert open_items == ["skew_samples at fs_hot: 31.5"]
 
 
@@ -108,5 +117,36 @@ def test_corner_outside_the_sweep_is_not_run(tmp_path):
     config, folder = runs(tmp_path, "rlm,sf_cold,0.95,,schematic\nskew,sf_cold,5,ps,schematic\n", SAMPLES)
     _, lines, open_items, _ = crossings.table(config, folder, "a test run", sweep={"sf_cold"})
     rows = {cells[0]: cells[1:] for cells in lines}
-    assert rows["fs_hot"] == ["not run", "not run", "31.5 (missed)"]
+    assert rows["fs_hot"] == ["not run", "not run", "31.5 (missed)", "not run", "not run"]
     assert open_items == ["skew_samples at fs_hot: 31.5"]
+
+
+@pytest.mark.parametrize("values, expected", [([3.0, -8.0, 5.0], "-8"), ([-3.0, 8.0], "8")])
+def test_largest_delay_difference_keeps_its_sign(values, expected):
+    assert crossings.extra_cell(values, "largest") == expected
+
+
+def test_missing_extra_figure_is_listed(tmp_path):
+    config, folder = runs(tmp_path, "rlm,sf_cold,0.95,,schematic\nskew,sf_cold,5,ps,schematic\n", printed=())
+    _, lines, open_items, _ = crossings.table(config, folder, "a test run")
+    assert lines[0][-2:] == ["no value", "no value"]
+    assert "dcd_ps at sf_cold: the run printed no value" in open_items
+
+
+def test_garbled_extra_figure_fails(tmp_path):
+    config, folder = runs(tmp_path, "rlm,sf_cold,0.95,,schematic\nskew,sf_cold,5,ps,schematic\n")
+    (folder / "all" / "spec" / "skew" / "sf_cold" / "post.log").write_text("dcd_ps = slow\n")
+    with pytest.raises(crossings.RecordError):
+        crossings.table(config, folder, "a test run")
+
+
+def test_record_is_one_line_a_crossing(tmp_path):
+    config, folder = runs(tmp_path, "rlm,sf_cold,0.95,,schematic\nskew,sf_cold,5,ps,schematic\n"
+                          "rlm,fs_hot,0.97,,schematic\nskew,fs_hot,7,ps,schematic\n", SAMPLES)
+    text = crossings.render(*crossings.table(config, folder, "a test run"))
+    lines = text.splitlines()
+    assert any(line.startswith("sf_cold ") and "0.95" in line and "-6.25" in line for line in lines)
+    assert any(line.startswith("fs_hot ") and "31.5 (missed)" in line for line in lines)
+    assert "   * - skew_samples\n     - max 30" in text
+    assert "   * - dcd_ps\n     - none, printed beside the rows" in text
+    assert "- skew_samples at fs_hot: 31.5" in text

@@ -262,3 +262,27 @@ def test_idle_of_a_pam8_run_reads_six_segments(tmp_path, capsys):
     write_raw(path, time, idle_traces(time, levels))
     assert edges.main(["idle", str(path), "--bits", "3"]) == 0
     assert "rail_pct = 20\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(88e-12, 40e-12, 40.0), (40e-12, 88e-12, -40.0)])
+def test_rise_minus_fall_delay_keeps_its_sign(tmp_path, rise, fall, expected):
+    raw, stim = prbs_run(tmp_path, SKEW_PATTERN, power=False, rises={name: rise for name in optics.SEGMENTS},
+                         falls={name: fall for name in optics.SEGMENTS})
+    time, traces = optics.read_raw(raw, list(optics.SEGMENTS) + ["vdrv_dc"])
+    assert edges.duty_cycle(time, traces, optics.read_description(stim)) == pytest.approx(expected, abs=1.5)
+
+
+def test_rise_minus_fall_delay_takes_the_largest_segment(tmp_path):
+    rises = {name: 60e-12 for name in optics.SEGMENTS}
+    rises["seg_b_lsb"] = 84e-12
+    raw, stim = prbs_run(tmp_path, SKEW_PATTERN, power=False, rises=rises,
+                         falls={name: 60e-12 for name in optics.SEGMENTS})
+    time, traces = optics.read_raw(raw, list(optics.SEGMENTS) + ["vdrv_dc"])
+    assert edges.duty_cycle(time, traces, optics.read_description(stim)) == pytest.approx(20.0, abs=1.5)
+
+
+def test_skew_command_prints_both_figures(tmp_path, capsys):
+    raw, stim = prbs_run(tmp_path, SKEW_PATTERN, power=False)
+    assert edges.main(["skew", str(raw), "--stim", str(stim)]) == 0
+    printed = capsys.readouterr().out
+    assert printed.startswith("skew_ps = ") and "\ndcd_ps = " in printed
