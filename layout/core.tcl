@@ -645,13 +645,11 @@ proc cml2cmos::draw {} {
     return cml2cmos
 }
 
-# device sizes as total width (um), fingers and length (um).
-# xmn1 and xmnd fingers of 0.525 um are drawn 0.53 and xmp2 fingers of 2.125 um
-# are drawn 2.13, on the generator's grid and within lvs's 1 %.
+# device sizes as total width (um), fingers and length (um)
 array set ::segdrv_msb {
     XMP1 {9.2 8 0.36}
-    XMN1 {4.2 8 0.3}
-    XMP2 {17 8 0.18}
+    XMN1 {4.24 8 0.3}
+    XMP2 {17.04 8 0.18}
     XMN2 {9.2 8 0.15}
     XMP3 {51.2 16 0.18}
     XMN3 {14 8 0.15}
@@ -660,16 +658,16 @@ array set ::segdrv_msb {
 }
 
 array set ::segdrv_lsb {
-    XMP1 {5.75 5 0.36}
-    XMN1 {2.625 5 0.3}
-    XMP2 {10.625 5 0.18}
+    XMP1 {6.9 6 0.36}
+    XMN1 {3.18 6 0.3}
+    XMP2 {10.65 5 0.18}
     XMN2 {5.75 5 0.15}
     XMP3 {32 10 0.18}
     XMN3 {8.75 5 0.15}
     XMP4 {56.25 15 0.18}
     XMN4 {19.7 10 0.15}
-    XMPD {2.3 2 0.36}
-    XMND {1.05 2 0.3}
+    XMPD {1.15 1 0.36}
+    XMND {0.53 1 0.3}
 }
 
 # floorplan (um)
@@ -685,6 +683,8 @@ array set ::segdrv_plan {
     drain_bus  {0.6 0.6 1.0}
     out_bus    2.0
     in_width   0.6
+    s1_line    0.3
+    s3_line    0.5
 }
 
 namespace eval segdrv {}
@@ -1078,12 +1078,14 @@ proc segdrv::draw {cell sizes plan_array} {
     set s1_y [expr {[lindex [dict get [lindex $stages 0] drain] 3] + 0.4 + $source_bus / 2.0}]
     via1 [expr {$xc - 0.13}] [expr {$s1_y - 0.13}] [expr {$xc + 0.13}] [expr {$s1_y + 0.13}]
     via2 [expr {$xc - 0.15}] [expr {$s1_y - 0.15}] [expr {$xc + 0.15}] [expr {$s1_y + 0.15}]
-    rect metal3 [expr {$xc - 0.3}] [expr {$s1_y - 0.3}] $width [expr {$s1_y + 0.3}]
+    set s1_half [expr {$plan(s1_line) / 2.0}]
+    set s3_half [expr {$plan(s3_line) / 2.0}]
+    rect metal3 [expr {$xc - 0.22}] [expr {$s1_y - $s1_half}] $width [expr {$s1_y + $s1_half}]
     lassign [lindex $feeds 2] feed_x1 feed_x2
     set feed_x [expr {($feed_x1 + $feed_x2) / 2.0}]
     set s3_y [expr {($drain_y1 + $drain_y2) / 2.0}]
     via2 [expr {$feed_x - 0.15}] [expr {$s3_y - 0.3}] [expr {$feed_x + 0.15}] [expr {$s3_y + 0.3}]
-    rect metal3 [expr {$feed_x - 0.3}] [expr {$s3_y - 0.5}] $width [expr {$s3_y + 0.5}]
+    rect metal3 [expr {$feed_x - 0.22}] [expr {$s3_y - $s3_half}] $width [expr {$s3_y + $s3_half}]
 
     # bands, spines and taps
     rect metal1 0 0 $width $band
@@ -1117,8 +1119,8 @@ proc segdrv::draw {cell sizes plan_array} {
     # ports
     label_port in metal2 1 [expr {$xc - $half_in}] 0 [expr {$xc + $half_in}] 0.5
     label_port out metal2 2 $out_x1 [expr {$height - 0.5}] $out_x2 $height
-    label_port stage1 metal3 3 [expr {$width - 0.5}] [expr {$s1_y - 0.3}] $width [expr {$s1_y + 0.3}]
-    label_port stage3 metal3 4 [expr {$width - 0.5}] [expr {$s3_y - 0.5}] $width [expr {$s3_y + 0.5}]
+    label_port stage1 metal3 3 [expr {$width - 0.5}] [expr {$s1_y - $s1_half}] $width [expr {$s1_y + $s1_half}]
+    label_port stage3 metal3 4 [expr {$width - 0.5}] [expr {$s3_y - $s3_half}] $width [expr {$s3_y + $s3_half}]
     label_port vdd metal1 5 0 $vdd_y1 $width $vdd_y2
     label_port vdrv metal1 6 0 $vdrv_y1 $width $vdrv_y2
     label_port vss metal1 7 0 0 $width $band
@@ -1253,6 +1255,8 @@ proc coupling::draw {cell sizes levels} {
     lassign [dict get $levels drv_vdrv] vdrv1 vdrv2
     set s1 [dict get $levels stage1]
     set s3 [dict get $levels stage3]
+    set s1_half [expr {$::segdrv_plan(s1_line) / 2.0}]
+    set s3_half [expr {$::segdrv_plan(s3_line) / 2.0}]
 
     lassign [segdrv::size $sizes XMPH] wh nfh lh
     set nfh_left [expr {($nfh + 1) / 2}]
@@ -1348,9 +1352,9 @@ proc coupling::draw {cell sizes levels} {
     }
 
     # stage-3 lines cross over the middle, a above b, each to the far side's spine
-    segdrv::rect metal3 0 [expr {$s3 - 0.5}] [expr {$x_spine_a - 0.63}] [expr {$s3 + 0.5}]
+    segdrv::rect metal3 0 [expr {$s3 - $s3_half}] [expr {$x_spine_a - 0.63}] [expr {$s3 + $s3_half}]
     segdrv::rect metal3 [expr {$x_spine_a - 1.2}] [expr {$s3 + 0.25}] [expr {$x_spine_b + 0.3}] [expr {$s3 + 0.75}]
-    segdrv::rect metal3 [expr {$x_spine_b + 0.63}] [expr {$s3 - 0.5}] $width [expr {$s3 + 0.5}]
+    segdrv::rect metal3 [expr {$x_spine_b + 0.63}] [expr {$s3 - $s3_half}] $width [expr {$s3 + $s3_half}]
     segdrv::rect metal3 [expr {$x_spine_a - 0.3}] [expr {$s3 - 0.75}] [expr {$x_spine_b + 1.2}] [expr {$s3 - 0.25}]
     foreach x [list $x_spine_b $x_spine_a] y [list [expr {$s3 + 0.5}] [expr {$s3 - 0.5}]] {
         via $x $y
@@ -1358,8 +1362,8 @@ proc coupling::draw {cell sizes levels} {
     }
 
     # stage-1 lines in from the edges, down to the gates on met2
-    segdrv::rect metal3 0 [expr {$s1 - 0.3}] [expr {$x_a + 0.3}] [expr {$s1 + 0.3}]
-    segdrv::rect metal3 [expr {$x_b - 0.3}] [expr {$s1 - 0.3}] $width [expr {$s1 + 0.3}]
+    segdrv::rect metal3 0 [expr {$s1 - $s1_half}] [expr {$x_a + 0.22}] [expr {$s1 + $s1_half}]
+    segdrv::rect metal3 [expr {$x_b - 0.22}] [expr {$s1 - $s1_half}] $width [expr {$s1 + $s1_half}]
     foreach x [list $x_a $x_b] {
         segdrv::via2 [expr {$x - 0.15}] [expr {$s1 - 0.15}] [expr {$x + 0.15}] [expr {$s1 + 0.15}]
     }
@@ -1467,10 +1471,10 @@ proc coupling::draw {cell sizes levels} {
     segdrv::rect nwell $well_x1 [expr {[dict get $pa bottom] - 0.5}] $well_x2 $vdrv2
 
     # ports
-    segdrv::label_port stage1_a metal3 1 0 [expr {$s1 - 0.3}] 0.5 [expr {$s1 + 0.3}]
-    segdrv::label_port stage1_b metal3 2 [expr {$width - 0.5}] [expr {$s1 - 0.3}] $width [expr {$s1 + 0.3}]
-    segdrv::label_port stage3_a metal3 3 0 [expr {$s3 - 0.5}] 0.5 [expr {$s3 + 0.5}]
-    segdrv::label_port stage3_b metal3 4 [expr {$width - 0.5}] [expr {$s3 - 0.5}] $width [expr {$s3 + 0.5}]
+    segdrv::label_port stage1_a metal3 1 0 [expr {$s1 - $s1_half}] 0.5 [expr {$s1 + $s1_half}]
+    segdrv::label_port stage1_b metal3 2 [expr {$width - 0.5}] [expr {$s1 - $s1_half}] $width [expr {$s1 + $s1_half}]
+    segdrv::label_port stage3_a metal3 3 0 [expr {$s3 - $s3_half}] 0.5 [expr {$s3 + $s3_half}]
+    segdrv::label_port stage3_b metal3 4 [expr {$width - 0.5}] [expr {$s3 - $s3_half}] $width [expr {$s3 + $s3_half}]
     segdrv::label_port vdd metal1 5 0 $cv_vdd1 $width $cv_vdd2
     segdrv::label_port vdrv metal1 6 0 $vdrv1 $width $vdrv2
     segdrv::label_port vss metal1 7 0 $vss1 $width $vss2
@@ -1505,11 +1509,14 @@ namespace eval core {
     variable ports {rx_msb_p rx_msb_n rx_lsb_p rx_lsb_n ib_cv0 ib_cv1 ib_cv2 ib_cv3 pd
         seg_a_msb seg_a_lsb seg_b_msb seg_b_lsb vdd vdrv vss}
 
-    # receiver channel, bottom up: shield, trunks mirrored about pd, shield
-    variable channel {vss rx_lsb_n rx_lsb_p pd rx_msb_n rx_msb_p vss}
-    variable trunk_width 0.8
-    variable trunk_pitch 1.6
-    variable channel_bottom 0.8
+    # receiver channel, bottom up: pd on met1, then each bit's trunk pair on met4 under its own
+    # half. The pair's pitch is kept beyond the 8 um out to which Magic extracts sidewall coupling.
+    variable pd_y 0.6
+    variable pd_width 0.4
+    variable trunk_width 0.42
+    variable trunk_low 4.0
+    variable trunk_pitch 8.5
+    variable trunk_clear 3.0
 
     variable row_gap 1.2
     variable margin 0.5
@@ -1769,15 +1776,26 @@ proc core::dummies {kind x y1 y2 side straps} {
     }
 }
 
+# met2 drop onto a met4 trunk, via3 beside via2 on the side given (1 right, -1 left)
+proc core::junction {x y side} {
+    set x3 [expr {$x + $side * 0.41}]
+    rect metal2 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    rect metal3 [expr {min($x - 0.22, $x3 - 0.19)}] [expr {$y - 0.22}] [expr {max($x + 0.22, $x3 + 0.19)}] [expr {$y + 0.22}]
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via3 [expr {$x3 - 0.16}] [expr {$y - 0.16}] [expr {$x3 + 0.16}] [expr {$y + 0.16}]
+}
+
 proc core::draw {} {
     variable pitch
     variable lanes
     variable couplings
     variable joins
-    variable channel
+    variable pd_y
+    variable pd_width
     variable trunk_width
+    variable trunk_low
     variable trunk_pitch
-    variable channel_bottom
+    variable trunk_clear
     variable row_gap
     variable margin
     variable stack_half
@@ -1810,9 +1828,9 @@ proc core::draw {} {
     set gap [expr {$pitch - $w_drv}]
 
     # floorplan: receiver channel, converter row, driver row
-    set n_lines [llength $channel]
-    set channel_top [expr {$channel_bottom + ($n_lines - 1) * $trunk_pitch + $trunk_width}]
-    set y_cv [snap [expr {$channel_top + 0.8}]]
+    set y_low $trunk_low
+    set y_high [expr {$y_low + $trunk_pitch}]
+    set y_cv [snap [expr {$y_high + $trunk_width / 2.0 + $trunk_clear}]]
     set y_drv [snap [expr {$y_cv + $h_cv + $row_gap}]]
     set height [snap [expr {$y_drv + $h_drv}]]
     set dummy_width 3.0
@@ -1871,7 +1889,7 @@ proc core::draw {} {
     foreach name {vss vdd} {
         set band [dict get $cv band_$name]
         lappend converter_spans $name $band $band
-        lappend reserved [dict get $joins $name] [list [lindex $band 0] 1e9]
+        lappend reserved [expr {$w_drv - [dict get $joins $name]}] [list [lindex $band 0] 1e9]
     }
     set converter_spots [spots cml2cmos $cv $converter_spans $reserved]
     dict for {cell g} $drivers {
@@ -1919,12 +1937,14 @@ proc core::draw {} {
         }
     }
 
-    # lanes, arm B mirrored so that both arms meet their coupling cell alike
+    # lanes, arm B mirrored so that both arms meet their coupling cell alike. Each converter
+    # faces the other way from its driver, which puts its inputs at the lane's inner edge.
     foreach {lane driver inp inn ibias seg} $lanes {
         lassign [dict get $placements $lane] x mirrored
+        set turned [expr {!$mirrored}]
         set g [dict get $drivers $driver]
         box values 0 0 0 0
-        if {$mirrored} {
+        if {$turned} {
             getcell cml2cmos h child [dict get $cv x]um [dict get $cv y]um parent [expr {$x + $w_drv}]um ${y_cv}um
         } else {
             getcell cml2cmos child [dict get $cv x]um [dict get $cv y]um parent ${x}um ${y_cv}um
@@ -1939,7 +1959,7 @@ proc core::draw {} {
         identify xdrv_$lane
 
         # converter out to driver in across the row gap
-        set x_out [at $x $mirrored $w_drv [dict get $cv out]]
+        set x_out [at $x $turned $w_drv [dict get $cv out]]
         set x_in [at $x $mirrored $w_drv [dict get $g in]]
         set y_jog [expr {$y_cv + $h_cv + $row_gap / 2.0}]
         rect metal2 [expr {$x_out - 0.25}] [expr {$y_cv + $h_cv - 0.5}] [expr {$x_out + 0.25}] [expr {$y_jog + 0.25}]
@@ -1959,7 +1979,7 @@ proc core::draw {} {
             lassign [dict get $cv band_$name] b1 b2
             set band [list [expr {$y_cv + $b1}] [expr {$y_cv + $b2}]]
             foreach spot [dict get $converter_spots $name] {
-                stack [at $x $mirrored $w_drv $spot] $band $band
+                stack [at $x $turned $w_drv $spot] $band $band
             }
         }
 
@@ -1979,53 +1999,72 @@ proc core::draw {} {
         }
     }
 
-    # receiver channel
-    set y_lines {}
-    for {set i 0} {$i < $n_lines} {incr i} {
-        lappend y_lines [expr {$channel_bottom + $i * $trunk_pitch}]
-    }
-    set trunk_x1 $x_first
-    set trunk_x2 $x_end
-    # every drop runs on to the lowest trunk, so that each trunk sees the same crossings
-    set drop_bottom [lindex $y_lines 1]
-    foreach net $channel y $y_lines {
-        if {$net == "vss"} {
-            rect metal3 0 $y $width [expr {$y + $trunk_width}]
-        } else {
-            rect metal3 $trunk_x1 $y $trunk_x2 [expr {$y + $trunk_width}]
-            pin $net metal3 $trunk_x1 $y [expr {$trunk_x1 + 1.0}] [expr {$y + $trunk_width}]
-        }
-    }
+    # receiver channel: converter inputs gathered by bit, and the bias pins
+    set bits {}
+    set near 0
+    set far 0
+    set pd_drops {}
     foreach {lane driver inp inn ibias seg} $lanes {
         lassign [dict get $placements $lane] x mirrored
-        foreach name {pd inp inn} net [list pd $inp $inn] {
-            set xp [at $x $mirrored $w_drv [dict get $cv $name]]
-            rect metal2 [expr {$xp - 0.25}] $drop_bottom [expr {$xp + 0.25}] [expr {$y_cv + 0.5}]
-            set y [lindex $y_lines [lsearch $channel $net]]
-            rect via2 [expr {$xp - 0.15}] [expr {$y + 0.15}] [expr {$xp + 0.15}] [expr {$y + $trunk_width - 0.15}]
+        set turned [expr {!$mirrored}]
+        set cell [dict get $couplings $driver]
+        set centre [expr {[dict get $placements $cell] + [dict get $coupling_geometry $cell w] / 2.0}]
+        if {[lsearch $bits $cell] < 0} {lappend bits $cell}
+        dict set centres $cell $centre
+        foreach name {inp inn} net [list $inp $inn] {
+            lappend drops($cell,$net) [at $x $turned $w_drv [dict get $cv $name]]
         }
-        set xp [at $x $mirrored $w_drv [dict get $cv ibias]]
-        rect metal2 [expr {$xp - 0.25}] 0 [expr {$xp + 0.25}] [expr {$y_cv + 0.5}]
-        pin $ibias metal2 [expr {$xp - 0.25}] 0 [expr {$xp + 0.25}] 0.5
+        if {!$mirrored} {
+            dict set roles $cell [list $inp $inn]
+            set near [expr {max($near, abs([lindex $drops($cell,$inp) end] - $centre))}]
+            set far [expr {max($far, abs([lindex $drops($cell,$inn) end] - $centre))}]
+        }
+        lappend pd_drops [at $x $turned $w_drv [dict get $cv pd]]
+        set xp [at $x $turned $w_drv [dict get $cv ibias]]
+        rect metal2 [expr {$xp - 0.15}] 0 [expr {$xp + 0.15}] [expr {$y_cv + 0.5}]
+        pin $ibias metal2 [expr {$xp - 0.15}] 0 [expr {$xp + 0.15}] 0.5
+    }
+
+    # trunk pairs, the lsb pair the mirror image of the msb pair. Arm A's inp drop sits near the
+    # centre and arm B's matching inn drop far out on the other side, and both bits take the
+    # reach of the wider coupling cell, so that all four trunks are of one length. Drops of the
+    # upper trunk run on down to the lower one, so that each net crosses the other once.
+    foreach cell $bits upper_first {1 0} {
+        set centre [dict get $centres $cell]
+        lassign [dict get $roles $cell] inner outer
+        foreach net [list $inner $outer] left [list $near $far] right [list $far $near] \
+                upper [list $upper_first [expr {!$upper_first}]] {
+            set y [expr {$upper ? $y_high : $y_low}]
+            set x1 [expr {min($centre - $left, [tcl::mathfunc::min {*}$drops($cell,$net)])}]
+            set x2 [expr {max($centre + $right, [tcl::mathfunc::max {*}$drops($cell,$net)])}]
+            rect metal4 $x1 [expr {$y - $trunk_width / 2.0}] $x2 [expr {$y + $trunk_width / 2.0}]
+            pin $net metal4 [expr {$centre - 0.5}] [expr {$y - $trunk_width / 2.0}] \
+                [expr {$centre + 0.5}] [expr {$y + $trunk_width / 2.0}]
+            foreach xp $drops($cell,$net) {
+                rect metal2 [expr {$xp - 0.15}] [expr {$y_low - 0.21}] [expr {$xp + 0.15}] [expr {$y_cv + 0.5}]
+                junction $xp $y [expr {$xp < $centre ? 1 : -1}]
+            }
+        }
+    }
+
+    # pd on met1 below the trunks
+    set pd_x1 [expr {[tcl::mathfunc::min {*}$pd_drops] - 0.2}]
+    set pd_x2 [expr {[tcl::mathfunc::max {*}$pd_drops] + 0.2}]
+    rect metal1 $pd_x1 [expr {$pd_y - $pd_width / 2.0}] $pd_x2 [expr {$pd_y + $pd_width / 2.0}]
+    pin pd metal1 $pd_x1 [expr {$pd_y - $pd_width / 2.0}] [expr {$pd_x1 + 1.0}] [expr {$pd_y + $pd_width / 2.0}]
+    foreach xp $pd_drops {
+        rect metal2 [expr {$xp - 0.16}] [expr {$pd_y - 0.16}] [expr {$xp + 0.16}] [expr {$y_cv + 0.5}]
+        rect via1 [expr {$xp - 0.13}] [expr {$pd_y - 0.13}] [expr {$xp + 0.13}] [expr {$pd_y + 0.13}]
     }
 
     # supply straps on met4
-    set shield_low [lindex $y_lines 0]
-    set shield_high [lindex $y_lines end]
-    lassign $strap_cv(vss) s1 s2
-    rect metal4 0 [expr {$shield_high + $trunk_width + 0.1}] $width [expr {$s2 - 0.1}]
-    lassign $strap_cv(vdd) s1 s2
-    rect metal4 0 [expr {$s1 + 0.1}] $width [expr {$s2 - 0.1}]
+    foreach name {vss vdd} {
+        lassign $strap_cv($name) s1 s2
+        rect metal4 0 [expr {$s1 + 0.1}] $width [expr {$s2 - 0.1}]
+    }
     foreach name {vss vdd vssf vdrv} {
         lassign $strap_drv($name) s1 s2
         rect metal4 0 [expr {$s1 + 0.1}] $width [expr {$s2 - 0.1}]
-    }
-    # both shields reach vss only at the ends, clear of the trunks, so that the outer trunks load alike
-    foreach x [list 0 [expr {$width - 1.2}]] {
-        rect metal4 $x [expr {$shield_low + 0.1}] [expr {$x + 1.2}] [expr {$shield_high + $trunk_width + 0.2}]
-        foreach y [list $shield_low $shield_high] {
-            rect via3 [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 1.0}] [expr {$y + $trunk_width - 0.2}]
-        }
     }
 
     # end dummies: n-type at the left, p-type at the right, one lane gap out

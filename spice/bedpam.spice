@@ -16,12 +16,12 @@ cw_msb_n msb_n vss 7.5f
 cw_lsb_p lsb_p vss 7.5f
 cw_lsb_n lsb_n vss 7.5f
 
-* receiver trunks to the core's input edge, 60 um, equal for both bits; the receivers abut that
-* edge because every femtofarad here costs receiver bandwidth
-cw_rx_msb_p rx_msb_p vss 9f
-cw_rx_msb_n rx_msb_n vss 9f
-cw_rx_lsb_p rx_lsb_p vss 9f
-cw_rx_lsb_n rx_lsb_n vss 9f
+* receiver outputs to the core's trunk pins, 20 um, equal for both bits; the receivers abut the
+* core under their own bit because every femtofarad here costs receiver bandwidth
+cw_rx_msb_p rx_msb_p vss 3f
+cw_rx_msb_n rx_msb_n vss 3f
+cw_rx_lsb_p rx_lsb_p vss 3f
+cw_rx_lsb_n rx_lsb_n vss 3f
 
 * bias lines, 200 um
 cw_ib_rx0 ib_rx0 vss 30f
