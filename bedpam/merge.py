@@ -82,11 +82,12 @@ def merge(text):
             continue  # a shorted dummy carries no signal
         key = (model, params["l"], gate, bulk, frozenset((drain, source)))
         if key not in groups:
-            groups[key] = [drain, gate, source, bulk, model, {name: 0.0 for name in GEOMETRY}, params["l"]]
+            groups[key] = [drain, gate, source, bulk, model, {name: 0.0 for name in GEOMETRY + ("nf",)}, params["l"]]
             order.append(key)
         total = groups[key][5]
         swapped = drain != groups[key][0]
         total["w"] += params["w"]
+        total["nf"] += params.get("nf", 1)
         total["ad"] += params["as" if swapped else "ad"]
         total["as"] += params["ad" if swapped else "as"]
         total["pd"] += params["ps" if swapped else "pd"]
@@ -99,8 +100,10 @@ def merge(text):
 
 
 def device_line(index, drain, gate, source, bulk, model, total, length):
+    # the finger count goes with the merged width, because the kit's models pick their bin and
+    # their series resistance by the width of one finger
     return (f"Xm{index} {drain} {gate} {source} {bulk} {model} ad={total['ad']:.6g} pd={total['pd']:.6g} "
-            f"as={total['as']:.6g} ps={total['ps']:.6g} w={total['w']:.6g} l={length:.6g}")
+            f"as={total['as']:.6g} ps={total['ps']:.6g} w={total['w']:.6g} l={length:.6g} nf={total['nf']:.6g}")
 
 
 def main(argv=None):

@@ -647,8 +647,8 @@ proc cml2cmos::draw {} {
 
 # device sizes as total width (um), fingers and length (um)
 array set ::segdrv_msb {
-    XMP1 {9.2 8 0.36}
-    XMN1 {4.24 8 0.3}
+    XMP1 {12.8 8 0.18}
+    XMN1 {5.92 8 0.15}
     XMP2 {17.04 8 0.18}
     XMN2 {9.2 8 0.15}
     XMP3 {51.2 16 0.18}
@@ -658,16 +658,16 @@ array set ::segdrv_msb {
 }
 
 array set ::segdrv_lsb {
-    XMP1 {6.9 6 0.36}
-    XMN1 {3.18 6 0.3}
+    XMP1 {9.6 6 0.18}
+    XMN1 {4.44 6 0.15}
     XMP2 {10.65 5 0.18}
     XMN2 {5.75 5 0.15}
     XMP3 {32 10 0.18}
     XMN3 {8.75 5 0.15}
     XMP4 {56.25 15 0.18}
     XMN4 {19.7 10 0.15}
-    XMPD {1.15 1 0.36}
-    XMND {0.53 1 0.3}
+    XMPD {1.6 1 0.18}
+    XMND {0.74 1 0.15}
 }
 
 # floorplan (um)

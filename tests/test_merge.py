@@ -75,3 +75,12 @@ def test_suffixed_geometry_merges():
 def test_unreadable_suffix_fails():
     with pytest.raises(merge.NetlistError):
         merge.merge(NETLIST.replace("ad=0.5", "ad=0.5x"))
+
+
+def test_merged_device_keeps_its_finger_count():
+    text, _, _ = merge.merge(NETLIST)
+    nmos = [words for words in devices(text) if words[5].endswith("nfet_01v8") and "l=0.15" in words]
+    params = dict(word.split("=") for word in nmos[0][6:])
+    assert float(params["nf"]) == 2
+    lone = [words for words in devices(text) if words[5].endswith("pfet_01v8")]
+    assert dict(word.split("=") for word in lone[0][6:])["nf"] == "1"

@@ -12,8 +12,8 @@ C {devices/iopin.sym} 40 -180 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 40 -150 0 0 {name=p6 lab=vdrv}
 C {devices/iopin.sym} 40 -120 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -130 0 0 {name=MP1
-W=6.9
-L=0.36
+W=9.6
+L=0.18
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,10 +30,10 @@ C {devices/lab_pin.sym} 280 -130 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 320 -160 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l4 lab=stage1}
-T {6 of the msb's 8 fingers: the drawn stage-1 wire does not scale, w and l doubled for 1.1 mV offset sigma} 220 -240 0 0 0.2 0.2 {}
+T {6 of the msb's 8 fingers: the drawn stage-1 wire does not scale, wide for matching at minimum length: a long stage 1 parts rise and fall at sf, -40 C} 220 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 30 0 0 {name=MN1
-W=3.18
-L=0.3
+W=4.44
+L=0.15
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 280 30 0 0 {name=l5 lab=in}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l6 lab=stage1}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 60 0 1 {name=l8 lab=vss}
-T {6 of the msb's 8 fingers: the drawn stage-1 wire does not scale, w and l doubled for matching, trip near the converter midpoint} 220 90 0 0 0.2 0.2 {}
+T {6 of the msb's 8 fingers: the drawn stage-1 wire does not scale, wide for matching, trip near the converter midpoint} 220 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -130 0 0 {name=MP2
 W=10.65
 L=0.18
@@ -172,8 +172,8 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1220 60 0 1 {name=l32 lab=vss}
 T {5/8 of the msb fingers, same finger width, edges near 35 ps into the segment at tt} 1120 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MPD
-W=1.15
-L=0.36
+W=1.6
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -192,8 +192,8 @@ C {devices/lab_pin.sym} 320 300 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l36 lab=dummy}
 T {dummy inverter, unloaded: one finger trims the converter loads and the bits at tt} 220 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 460 0 0 {name=MND
-W=0.53
-L=0.3
+W=0.74
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -12,8 +12,8 @@ C {devices/iopin.sym} 40 -180 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 40 -150 0 0 {name=p6 lab=vdrv}
 C {devices/iopin.sym} 40 -120 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -130 0 0 {name=MP1
-W=9.2
-L=0.36
+W=12.8
+L=0.18
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,10 +30,10 @@ C {devices/lab_pin.sym} 280 -130 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 320 -160 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l4 lab=stage1}
-T {w and l doubled for 1.1 mV offset sigma} 220 -240 0 0 0.2 0.2 {}
+T {wide for matching at minimum length: a long stage 1 parts rise and fall at sf, -40 C} 220 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 30 0 0 {name=MN1
-W=4.24
-L=0.3
+W=5.92
+L=0.15
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 280 30 0 0 {name=l5 lab=in}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l6 lab=stage1}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 60 0 1 {name=l8 lab=vss}
-T {w and l doubled for matching, trip near the converter midpoint} 220 90 0 0 0.2 0.2 {}
+T {wide for matching, trip near the converter midpoint} 220 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -130 0 0 {name=MP2
 W=17.04
 L=0.18
