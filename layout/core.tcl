@@ -666,8 +666,8 @@ array set ::segdrv_lsb {
     XMN3 {8.75 5 0.15}
     XMP4 {56.25 15 0.18}
     XMN4 {19.7 10 0.15}
-    XMPD {1.6 1 0.18}
-    XMND {0.74 1 0.15}
+    XMPD {0.88 1 0.18}
+    XMND {0.42 1 0.15}
 }
 
 # floorplan (um)

@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1220 60 0 1 {name=l32 lab=vss}
 T {5/8 of the msb fingers, same finger width, edges near 35 ps into the segment at tt} 1120 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MPD
-W=1.6
+W=0.88
 L=0.18
 nf=1
 mult=1
@@ -190,9 +190,9 @@ C {devices/lab_pin.sym} 280 300 0 0 {name=l33 lab=in}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l36 lab=dummy}
-T {dummy inverter, unloaded: one finger trims the converter loads and the bits at tt} 220 190 0 0 0.2 0.2 {}
+T {dummy inverter, output open: 0.55 of a stage-1 finger trims the bits on the extracted core} 220 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 460 0 0 {name=MND
-W=0.74
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -210,4 +210,4 @@ C {devices/lab_pin.sym} 280 460 0 0 {name=l37 lab=in}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l38 lab=dummy}
 C {devices/lab_pin.sym} 320 460 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 320 490 0 1 {name=l40 lab=vss}
-T {stage-1 finger, output left open} 220 520 0 0 0.2 0.2 {}
+T {minimum width, with mpd} 220 520 0 0 0.2 0.2 {}
