@@ -92,7 +92,8 @@ def wiring(path, nets):
 def deck(header, netlist, cell, lane, loop, loads):
     lines = statements(netlist.read_text())
     ports = [word for word in cell[0].split()[2:] if "=" not in word]
-    body = list(cell[1:-1])
+    # the cell's own wire estimates give way to the extracted wiring added below
+    body = [line for line in cell[1:-1] if not line.lower().startswith("cw_")]
     index, inner, outer = loop
 
     # the resistor end at the inverter output moves to loop_load, and the output net becomes a port

@@ -325,3 +325,25 @@ C {devices/lab_pin.sym} 1720 130 0 0 {name=l91 sig_type=std_logic lab=out_head}
 C {devices/lab_pin.sym} 1720 70 0 0 {name=l92 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 100 0 0 {name=l93 sig_type=std_logic lab=vdd}
 T {header off in power-down, m12 leaks 3 uA at ff_hot} 1760 140 0 0 0.2 0.2 {}
+T {wiring estimates, net by net from the extraction of layout/core.tcl at commit 44fc357} -940 820 0 0 0.2 0.2 {}
+C {devices/capa.sym} -900 900 0 0 {name=cw_sum m=1 value=12f}
+C {devices/lab_pin.sym} -900 870 0 0 {name=lw_sum_top lab=sum}
+C {devices/lab_pin.sym} -900 930 0 0 {name=lw_sum_bottom lab=vss}
+C {devices/capa.sym} -780 900 0 0 {name=cw_fbout m=1 value=17f}
+C {devices/lab_pin.sym} -780 870 0 0 {name=lw_fbout_top lab=fbout}
+C {devices/lab_pin.sym} -780 930 0 0 {name=lw_fbout_bottom lab=vss}
+C {devices/capa.sym} -660 900 0 0 {name=cw_diode m=1 value=5.5f}
+C {devices/lab_pin.sym} -660 870 0 0 {name=lw_diode_top lab=diode}
+C {devices/lab_pin.sym} -660 930 0 0 {name=lw_diode_bottom lab=vss}
+C {devices/capa.sym} -540 900 0 0 {name=cw_tail m=1 value=9f}
+C {devices/lab_pin.sym} -540 870 0 0 {name=lw_tail_top lab=tail}
+C {devices/lab_pin.sym} -540 930 0 0 {name=lw_tail_bottom lab=vss}
+C {devices/capa.sym} -420 900 0 0 {name=cw_out_head m=1 value=6f}
+C {devices/lab_pin.sym} -420 870 0 0 {name=lw_out_head_top lab=out_head}
+C {devices/lab_pin.sym} -420 930 0 0 {name=lw_out_head_bottom lab=vss}
+C {devices/capa.sym} -300 900 0 0 {name=cw_pdb m=1 value=5f}
+C {devices/lab_pin.sym} -300 870 0 0 {name=lw_pdb_top lab=pdb}
+C {devices/lab_pin.sym} -300 930 0 0 {name=lw_pdb_bottom lab=vss}
+C {devices/capa.sym} -180 900 0 0 {name=cw_foot m=1 value=3f}
+C {devices/lab_pin.sym} -180 870 0 0 {name=lw_foot_top lab=foot}
+C {devices/lab_pin.sym} -180 930 0 0 {name=lw_foot_bottom lab=vss}

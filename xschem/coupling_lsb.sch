@@ -291,3 +291,22 @@ C {devices/lab_pin.sym} 1520 0 0 1 {name=l54 lab=foot}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1520 60 0 1 {name=l56 lab=vss}
 T {5/8 of the msb fingers, 8 x mna: gate only reaches vdd, so a narrow footer weakens the coupling at low vdd} 1420 90 0 0 0.2 0.2 {}
+T {wiring estimates, net by net from the extraction of layout/core.tcl at commit 44fc357} -940 820 0 0 0.2 0.2 {}
+C {devices/capa.sym} -900 900 0 0 {name=cw_head m=1 value=50f}
+C {devices/lab_pin.sym} -900 870 0 0 {name=lw_head_top lab=head}
+C {devices/lab_pin.sym} -900 930 0 0 {name=lw_head_bottom lab=vss}
+C {devices/capa.sym} -780 900 0 0 {name=cw_foot m=1 value=33f}
+C {devices/lab_pin.sym} -780 870 0 0 {name=lw_foot_top lab=foot}
+C {devices/lab_pin.sym} -780 930 0 0 {name=lw_foot_bottom lab=vss}
+C {devices/capa.sym} -660 900 0 0 {name=cw_disable m=1 value=24f}
+C {devices/lab_pin.sym} -660 870 0 0 {name=lw_disable_top lab=disable}
+C {devices/lab_pin.sym} -660 930 0 0 {name=lw_disable_bottom lab=vss}
+C {devices/capa.sym} -540 900 0 0 {name=cw_enable m=1 value=16f}
+C {devices/lab_pin.sym} -540 870 0 0 {name=lw_enable_top lab=enable}
+C {devices/lab_pin.sym} -540 930 0 0 {name=lw_enable_bottom lab=vss}
+C {devices/capa.sym} -420 900 0 0 {name=cw_nand m=1 value=1f}
+C {devices/lab_pin.sym} -420 870 0 0 {name=lw_nand_top lab=nand}
+C {devices/lab_pin.sym} -420 930 0 0 {name=lw_nand_bottom lab=vss}
+C {devices/capa.sym} -300 900 0 0 {name=cw_norm m=1 value=1f}
+C {devices/lab_pin.sym} -300 870 0 0 {name=lw_norm_top lab=norm}
+C {devices/lab_pin.sym} -300 930 0 0 {name=lw_norm_bottom lab=vss}
