@@ -38,7 +38,7 @@ TRAN_NEEDS = netlist
 endif
 
 .PHONY: all netlist stim install tran optics eye test signoff layout lvs-netlist drc lvs pex plots \
-    crossings mismatch model model-check clean
+    crossings results mismatch model model-check clean
 
 all: netlist stim model layout
 
@@ -197,6 +197,21 @@ crossings: netlist stim pex $(INSTALLED)
 	$(PYTHON) -m bedpam.crossings benches/crossings.toml build/crossings -o doc/crossings.rst \
 	    --sweep $(subst $(space),$(comma),$(strip $(SWEEP))) \
 	    --run "\`\`make crossings\`\` at commit $$(git rev-parse --short HEAD) (signoff sim on the extracted core with parallel fingers merged, receivers and bias schematic, the PAM-8 variant on the schematic)"
+
+# every bench of signoff/bedpam.toml once at each of its corners, and the skew's samples, recorded
+# per corner in doc/results.rst for the datasheet; a missed row still leaves values, so the runs'
+# status is not used, and bedpam.crossings fails on a run that left none
+RESULT_BENCHES = prbs rate32 ripple skew loop dcop pd idle railoff rxbw prbs8 pd8 idle8 railoff8 model model15
+
+results: netlist stim pex model $(INSTALLED)
+	rm -rf build/results
+	@mkdir -p build/results
+	git describe --always --dirty > build/results/commit
+	-signoff sim signoff/bedpam.toml $(RESULT_BENCHES) --samples 0 -j $(JOBS) --out build/results/all \
+	    > build/results/all.log 2>&1
+	-signoff sim signoff/bedpam.toml skew -j $(JOBS) --out build/results/samples > build/results/samples.log 2>&1
+	$(PYTHON) -m bedpam.crossings --results signoff/bedpam.toml build/results -o doc/results.rst \
+	    --run "\`\`make results\`\` at commit $$(cat build/results/commit) (signoff sim on the extracted core with parallel fingers merged, receivers and bias schematic, the PAM-8 variant on the schematic, the model with parameters fitted on the extracted core)"
 
 # the skew's mismatch split by block at one corner, on the schematic: for each block of
 # bedpam/mismatch.py its samples with every other cell's mismatch off, then every block's on. A

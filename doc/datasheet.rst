@@ -89,71 +89,83 @@ Operating conditions
 
 vdd and vdrv are independent, and either can sit anywhere from 1.62 to 1.98 V
 while the other is at either end of that range. The temperature range is -40
-to 100 C. vdrv must be up whenever vdd is, because the sources of the
-rising-path PMOS devices sit on vdd in n-wells tied to vdrv. With vdrv at 0 V
-and vdd up, those junctions conduct 91 mA at tt and 27 C (schematic, found by
-the review of the split-supply fix), which can trigger latch-up. Within the
-supply ranges the junctions are forward-biased by at most 0.36 V, which draws
-about 0.1 uA per device at 100 C.
+to 100 C. No power sequence is needed: every n-well sits on its own PMOS's
+source rail, so no junction is forward-biased with either rail at 0 V, and the
+A/B coupling is cut by enables made on vdd. With one rail at 0 V and the other
+at 1.98 V the IP draws at most 0.80 uA (railoff bench, see Results).
+
+With no data at the pins (zero differential, the host's common mode or 0 V
+from a host that is not powered) and pd low, every segment rests within
+0.05% of a rail and the supplies draw at most 13.8 mW (at ff_hot) (idle bench).
+Which rail a segment rests at is set by its converter's offset. The coupling
+of a bit conducts only while its two arms disagree, so it never fights the
+drivers in that state.
 
 Blocks
 ------
 
 Every block is a leaf cell in xschem/ with the reason for each size beside the
-device. core.spice places the four lanes in the order A-MSB, A-LSB, B-MSB,
-B-LSB, and layout/core.tcl draws them (see Layout). bedpam.spice adds the two
-receivers and the bias with the wire-load estimates between the blocks
-(0.15 fF/um of route, 0.2 fF/um on the segment outputs). The core's own wiring
-comes from its extraction.
+device. core.spice places the four lanes in the order A-MSB, B-MSB, A-LSB,
+B-LSB, with the coupling cell of each bit between its two lanes, and
+layout/core.tcl draws them (see Layout). bedpam.spice adds the two receivers
+and the bias with the wire-load estimates between the blocks (0.15 fF/um of
+route, 0.2 fF/um on the segment outputs). The receivers abut the core's input
+edge, so their trunks are estimated at 60 um. The core's own wiring comes from
+its extraction in the sign-off runs, and core.spice carries estimates taken
+net by net from that extraction for the schematic view.
 
 cml_rx
   Two 50 ohm res_high_po resistors (four 200 ohm strips each) terminate the
   pins into a centre tap decoupled by a 1.8 pF MIM capacitor. An NMOS pair
-  (24/0.2 um) with 1 kohm res_high_po loads runs on a 0.96 mA tail mirrored
-  50 times from its 20 uA bias. The tail and loads put the output common mode
-  near vdd - 0.5 V, which the converter's pair and mirror need for their
-  saturation margin.
+  (48/0.4 um, sized for matching) with 1 kohm res_high_po loads (5.7/15 um)
+  runs on a 0.96 mA tail mirrored 50 times from its 20 uA bias. The tail and
+  loads put the output common mode near vdd - 0.5 V, which the converter's
+  pair and mirror need for their saturation margin.
 
 cml2cmos
   An NMOS pair (6.4/0.3 um) on a 0.16 mA tail with a low-threshold PMOS
   mirror load turns the receiver's differential output into a current into
   node sum. A resistive-feedback inverter (about 4 kohm of res_high_po) holds
   sum near its trip point, and a restoring inverter gives the CMOS output.
-  The restoring inverter pairs a low-threshold PMOS with a standard-threshold
-  NMOS, whose different temperature and process drift offsets the drift of
-  the mirror path. With the feedback inverter's NMOS at 2.5 um, the whole
-  extracted lane's rise and fall delays stay within 10 ps of each other at
-  tt, ss_cold and ff_hot (skew bench without mismatch), but not at the sf and
-  fs crossings or at ss with 100 C (doc/crossings.rst). A larger tail widens
-  that spread. Arm B takes the receiver outputs swapped.
+  The converter runs on vdd alone. Arm B takes the receiver outputs swapped.
   In power-down the tail stops, a footer cuts the feedback inverter's crowbar
-  current, a header cuts the output PMOS, and out is held low. The output PMOS
-  and its header sit in an n-well on vdrv, so that a higher vdrv slows the
-  converter's rising output, which the driver's final stage turns into the
-  segment's rising edge.
+  current, a header cuts the output PMOS, and out is held low.
 
 segdrv_msb, segdrv_lsb
-  Four inverters, the first three on vdd and the final one alone on vdrv, so
-  that the ripple on vdrv only moves the last edge. Because the final stage's
-  input swings to vdd while its trip point follows vdrv, a split between the
-  supplies parts its rise and fall delays. The stage-2 PMOS therefore sits in
-  an n-well on vdrv, like the converter's output PMOS, and stage 3 is wide
-  enough to give the final gate a sharp edge, which shrinks the parting. The
-  final stage of the MSB driver is a 147.6/0.18 um high-threshold PMOS and a
-  31.5/0.15 um NMOS. The high threshold keeps the final PMOS off in
-  power-down with vdrv 0.36 V above vdd. The LSB driver is sized for its
-  132.4 fF segment, not by a plain 0.58 ratio, because the drawn wiring does
-  not scale with the devices. Its widths were set on the extracted core to
-  give both bits the same delay, and it carries a dummy gate on its input so
-  that both converters see the same load.
+  Four inverters. Stages 1 and 2 run on vdd and stages 3 and 4 on vdrv, so the
+  crossing to vdrv is at stage 3's gate and only two stages see the ripple.
+  Stage 1 has twice the usual width and length for matching. The final
+  stage of the MSB driver is a 90/0.18 um standard-threshold PMOS and a
+  31.5/0.15 um NMOS, whose gates swing 0 to vdrv at any split. Stage 3's NMOS
+  is narrow on purpose: it centres the rise-versus-fall delay difference
+  that a split leaves at stage 3 (its gate swings to vdd, its PMOS source
+  sits on vdrv), so vdrv 0.36 V above and below vdd part the delays by
+  about equal and opposite amounts. The LSB driver has exactly 5/8 of the
+  MSB's fingers in every stage at the same finger widths, the ratio of the
+  two segment loads with their output wire, so both bits track over
+  corners. An unloaded dummy inverter of two stage-1 fingers on its input
+  evens the two converters' loads.
+
+coupling_msb, coupling_lsb
+  Arm A and arm B of one bit carry complements, so cross-coupled inverters
+  on vdrv between their stage-3 nodes pull each lane's rise and fall delays
+  to their average and cancel most of the rise-versus-fall difference that
+  the crossing and the converters leave (the same cells as the duty-cycle
+  correction after a CML-to-CMOS converter in the 2013 optical transmitter
+  dissertation, Chapter 4). They are 1.25 times as wide as stage 3. The
+  pull-downs share a footer gated by a NAND of the two arms' stage-1 nodes,
+  and the pull-ups a header cut by a NOR of them, both on vdd. The coupling
+  therefore conducts only while the arms disagree, as they do with data,
+  and is off in power-down, with vdd absent, and with no data at the pins.
+  The LSB cell has 5/8 of the MSB cell's fingers.
 
 bias
   An NMOS diode sinks iref, a 20 uA NMOS branch feeds a low-threshold PMOS
   diode, and six PMOS copies source 20 uA into the bias diodes of the two
   receivers and four converters. In power-down a switch cuts the NMOS branch,
   the PMOS gates go to vdd and the outputs are clamped to vss. The iref diode
-  stays on, so the lanes follow their inputs again within 42 ns after pd
-  falls (pd bench on the extracted core, worst corner in the results below).
+  stays on, so the lanes follow their inputs again within 41.2 ns after
+  pd falls (pd bench, worst corner in the results below).
 
 Layout
 ------

@@ -250,9 +250,11 @@ Lane timing over the splits
     saturation (38.7 mW at ff_hot), and a feedback-loop phase margin of
     52.4 degrees caused by the bleed. Fix: a header on the coupling's
     pull-ups, cut by a NOR of the stage-1 nodes, so the coupling conducts
-    only while the arms disagree, and no bleed. Idle power is then at most
+    only while the arms disagree, and no bleed. Idle power was then at most
     13.3 mW with the pins at 1.2 V or 0 V, and the margin at least 61.5
-    degrees. Each segment still rests at a rail, set by its converter's
+    degrees, on the schematic lane of that trial. On the extracted revised
+    core the margin is 59.7 degrees at ss_cold_vdrv_low (loop bench,
+    signoff run at commit bb50909), short of the 60-degree budget. Each segment still rests at a rail, set by its converter's
     offset.
   - A 2 x 2 um MIM capacitor across the converter's feedback resistor
     raised the phase margin to 67 degrees, but slowed the converter's edge
@@ -325,6 +327,51 @@ Saturation margin after the converter retune
   The 2.5 um feedback NMOS raises the trip point of node sum, which brings
   the mirror's output device closer to triode. The dcop bench reads 63.9 mV
   at fs_low_hot (84.7 mV before), still above the 50 mV row.
+
+Revised core: LSB lanes late after extraction
+  The first drawing of the revised lanes put the LSB segments 17 to 45 ps
+  behind the MSB segments on like edges (lanes bench, tt to ss_cold), against
+  about 1 ps on the schematic. Cause: the drawn stage-1 and stage-3 wires
+  (19 and 81 fF on the MSB, 16 and 60 fF on the LSB) do not shrink with the
+  5/8 sizing. Fix: the LSB stage 1 has 6 of the MSB's 8 fingers, and its
+  dummy inverter was trimmed on the extracted core (one stage-1 finger gave
+  -3.5 ps, none +6 ps, 0.55 of a finger -0.1 to -3.2 ps over the crossings).
+
+Revised core: receiver trunks
+  The first drawing ran all four receiver trunks the full 304 um width of the
+  core between vss shields and under a met4 plate: 55 fF a net, and a
+  receiver bandwidth of 1.2 GHz on the extracted core. Fix: each bit's pair
+  spans its own half only, on met4 with nothing above and 8.5 um apart, 14 fF
+  a net including the converters' own input wiring. The bandwidth is then
+  2.0 GHz at tt (rxbw bench, extracted).
+
+Revised core: stage 1 at sf, -40 C
+  On the extracted core, stage 1 at twice the minimum length parted its rise
+  and fall delays by 173 ps at sf, -40 C (117 ps on the schematic), and the
+  coupling left 16 to 38 ps of it at the segments, so the nominal skew read
+  42 ps there. Cause: a slow stage turns the process skew between its NMOS
+  and PMOS into a large duty-cycle error. Fix: stage 1 at minimum length with
+  the same gate area (12.8/0.18 and 5.92/0.15 um), which brought sf, -40 C to
+  under 6 ps.
+
+Merged extraction in the wrong model bins
+  The merged extraction gave each merged device its total width and no finger
+  count, so the kit's models picked the bin of a wide device for stage 1's
+  0.53 um fingers, and the extracted core parted rise and fall by 38 ps at sf,
+  -40 C against 16 ps with the finger count given. Fix: bedpam.merge writes
+  nf with the merged width.
+
+Skew at the splits on the extracted core
+  With the drawn wiring the split duty-cycle distortion grew from about plus
+  and minus 10 ps on the schematic to -15 and +14 ps (ss, -40 C, vdd 1.98 V
+  and fs, 100 C, vdd 1.62 V), and 30 samples read 28.1 and 29.7 ps against
+  30 ps. Three attempts to shrink it were tried on the schematic with the
+  extracted wiring as estimates (skew bench, nominal devices): coupling at
+  1.5 times stage 3 cut the split distortion to -12 and +9 ps but drew
+  18.9 mW at tt, over the 18 mW power row, and 2 times latched at every
+  vdrv-high split; a low-threshold stage-3 NMOS moved both sides by about
+  -3.5 ps and narrowed the spread by 1.5 ps only; a stage 2 half again as
+  wide made it worse (-14.8 and +12.9 ps). None was kept.
 
 Model
 -----

@@ -150,3 +150,91 @@ def test_record_is_one_line_a_crossing(tmp_path):
     assert "   * - skew_samples\n     - max 30" in text
     assert "   * - dcd_ps\n     - none, printed beside the rows" in text
     assert "- skew_samples at fs_hot: 31.5" in text
+
+
+RESULTS_CONFIG = """
+include = "{limits}"
+
+[[corner]]
+name = "fs_hot"
+process = "fs"
+vdd = 1.62
+temp = 100
+
+[[spec]]
+name = "power"
+figure = "prbs.power_mw"
+max = 18
+corners = ["tt"]
+
+[[spec]]
+name = "skew_corners"
+figure = "skew.skew_ps"
+max = 30
+samples = 30
+statistic = "3sigma"
+corners = ["fs_hot"]
+"""
+
+RESULTS_LIMITS = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "rlm"
+figure = "prbs.rlm"
+min = 0.92
+
+[[spec]]
+name = "skew"
+figure = "skew.skew_ps"
+max = 30
+samples = 30
+statistic = "3sigma"
+"""
+
+
+def result_runs(tmp_path, plain, samples):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(RESULTS_LIMITS)
+    config = tmp_path / "bedpam.toml"
+    config.write_text(RESULTS_CONFIG.format(limits=limits))
+    for run, values in (("all", plain), ("samples", samples)):
+        spec = tmp_path / "runs" / run / "spec"
+        spec.mkdir(parents=True)
+        (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
+    for corner in ("tt", "fs_hot"):
+        for bench, text in PRINTED.items():
+            (tmp_path / "runs" / "all" / "spec" / bench / corner).mkdir(parents=True)
+            (tmp_path / "runs" / "all" / "spec" / bench / corner / "post.log").write_text(text)
+    return config, tmp_path / "runs"
+
+
+def test_results_give_a_column_per_corner_with_included_rows(tmp_path):
+    plain = ("rlm,tt,0.98,,extracted\nrlm,fs_hot,0.91,,extracted\npower,tt,15.5,mW,extracted\n"
+             "skew,tt,9,ps,extracted\nskew,fs_hot,14,ps,extracted\nskew_corners,fs_hot,14,ps,extracted\n")
+    samples = ('skew,"tt, 3sigma of 30 samples",22,ps,extracted\n'
+               'skew_corners,"fs_hot, 3sigma of 30 samples",26.5,ps,extracted\n')
+    config, folder = result_runs(tmp_path, plain, samples)
+    header, lines, open_items = crossings.results(config, folder)
+    assert header == ["Row", "Limit", "tt", "fs_hot"]
+    rows = {cells[0]: cells[1:] for cells in lines}
+    assert rows["rlm"] == ["at least 0.92", "0.98", "0.91 (missed)"]
+    assert rows["power"] == ["at most 18", "15.5", ""]
+    # the locked skew row is sampled at the typical corner alone
+    assert rows["skew"] == ["at most 30", "22", ""]
+    assert rows["skew, no mismatch"] == ["", "9", ""]
+    assert rows["skew_corners"] == ["at most 30", "", "26.5"]
+    assert rows["dcd_ps"] == ["", "-6.25", "-6.25"]
+    assert open_items == ["rlm at fs_hot: 0.91"]
+
+
+def test_results_list_a_corner_without_a_value(tmp_path):
+    config, folder = result_runs(tmp_path, "rlm,tt,0.98,,extracted\n", "")
+    _, lines, open_items = crossings.results(config, folder)
+    rows = {cells[0]: cells[1:] for cells in lines}
+    assert rows["rlm"][2] == "no value"
+    assert "skew at tt: the run gave no value" in open_items
