@@ -110,7 +110,7 @@ B-LSB, with the coupling cell of each bit between its two lanes, and
 layout/core.tcl draws them (see Layout). bedpam.spice adds the two receivers
 and the bias with the wire-load estimates between the blocks (0.15 fF/um of
 route, 0.2 fF/um on the segment outputs). The receivers abut the core's input
-edge, so their trunks are estimated at 60 um. The core's own wiring comes from
+edge, so their outputs reach the core's trunks over an estimated 20 um. The core's own wiring comes from
 its extraction in the sign-off runs, and core.spice carries estimates taken
 net by net from that extraction for the schematic view.
 
@@ -134,17 +134,20 @@ cml2cmos
 segdrv_msb, segdrv_lsb
   Four inverters. Stages 1 and 2 run on vdd and stages 3 and 4 on vdrv, so the
   crossing to vdrv is at stage 3's gate and only two stages see the ripple.
-  Stage 1 has twice the usual width and length for matching. The final
+  Stage 1 has the area that its mismatch budget needs at the minimum length
+  (12.8/0.18 um PMOS and 5.92/0.15 um NMOS in eight fingers for the MSB),
+  because a long stage 1 parted rise and fall at sf, -40 C. The final
   stage of the MSB driver is a 90/0.18 um standard-threshold PMOS and a
   31.5/0.15 um NMOS, whose gates swing 0 to vdrv at any split. Stage 3's NMOS
   is narrow on purpose: it centres the rise-versus-fall delay difference
   that a split leaves at stage 3 (its gate swings to vdd, its PMOS source
   sits on vdrv), so vdrv 0.36 V above and below vdd part the delays by
-  about equal and opposite amounts. The LSB driver has exactly 5/8 of the
-  MSB's fingers in every stage at the same finger widths, the ratio of the
-  two segment loads with their output wire, so both bits track over
-  corners. An unloaded dummy inverter of two stage-1 fingers on its input
-  evens the two converters' loads.
+  about equal and opposite amounts. The LSB driver has 5/8 of the MSB's
+  fingers in stages 2 to 4 at the same finger widths, the ratio of the two
+  segment loads with their output wire, so both bits track over corners.
+  Its stage 1 has 6 of the MSB's 8 fingers, which the extracted core's
+  like-edge offset between the bits set, and an unloaded dummy inverter of
+  0.55 of a stage-1 finger on its input evens the two converters' loads.
 
 coupling_msb, coupling_lsb
   Arm A and arm B of one bit carry complements, so cross-coupled inverters
@@ -170,27 +173,31 @@ bias
 Layout
 ------
 
-The drawn core is the cell core, 258.6 x 84.7 um, written by layout/core.tcl
-with the kit's device generators in Magic (``make layout``). The four lanes
-stand side by side at a 60 um pitch in the order A-MSB, A-LSB, B-MSB, B-LSB,
-each with its converter below its driver, and a column of shorted dummy
-devices closes the row at each end, so every lane has the same neighbours.
-The four receiver trunks and pd run along the bottom edge on met3 with the
-same length, shielded by vss on both sides, and every converter input drops to
-the lowest trunk so each trunk sees the same crossings. Each converter's input
-pair is interdigitated (ABBA) with dummies at both ends, and its mirror pair
-likewise. The final inverters sit on the top edge, and each segment leaves
-there on met2 at least 10.7 um wide (21.8 um for the MSB). vdd, vss and vdrv
-run on met4 straps, and the drivers' final vss and vdrv have straps of their
-own apart from the converters' rails.
+The drawn core is the cell core, 304.1 x 75.8 um, written by layout/core.tcl
+with the kit's device generators in Magic (``make layout``). From left to
+right it holds A-MSB, coupling_msb, B-MSB, A-LSB, coupling_lsb and B-LSB, each
+lane with its converter in the lower row and its driver in the upper row.
+Arm B's lanes are drawn mirrored, so both arms of a bit meet their coupling
+cell at its edges on equal, short wires, and the coupling cell spans both rows
+on the converters' and drivers' rails. A column of shorted dummy devices
+closes each row at each end. Each bit's two receiver trunks run under its own
+half of the core on met4, the LSB pair the mirror image of the MSB pair, and
+all four are of one length; each converter input drops onto its trunk, and
+the drops of the upper trunk run on to the lower one, so each net crosses the
+other once. pd runs on met1 below the trunks. Each converter's input pair is
+interdigitated (ABBA) with dummies at both ends, and its mirror pair likewise.
+The segments leave at the top edge on met2. vdd, vss and vdrv run on met4
+straps, and the drivers' final stage has a vss strap of its own apart from
+the converters' rails.
 
 signoff/core.toml holds the drawn core to zero DRC errors in the kit's
 KLayout deck and in Magic's rules, an LVS match against spice/core.spice with
 its children's netlists, and the core_edges row of the core alone (benches/
 lanes.sp: the core driven through 1 kohm from a CML-level source, bias
 currents from sources, segments loaded as in the whole circuit). Extraction
-is capacitance only. Magic extracts every finger as a device (430 MOS
-devices), and bedpam.merge merges the parallel fingers (100 devices) for the
+is capacitance only. Magic extracts every finger as a device, and
+bedpam.merge merges the parallel fingers, keeping each device's finger count
+so that the kit's width bins apply, for the
 whole-circuit decks, which signoff accepts through its extracted key after
 matching it against the schematic.
 
@@ -791,18 +798,27 @@ full swing.
      - segdrv8_lsb
      - 0.406
 
-Each driver is segdrv_msb scaled stage by stage to its own segment load plus
-its 30 fF output wire, over the 257.6 fF of segdrv_msb, with every finger at
-least 0.42 um wide. Dummy gates on each driver's input give every converter
-the load of segdrv_msb's first stage. The stage-2 PMOS sits in an n-well on
-vdrv, and the final PMOS is high-threshold, as in the PAM-4 drivers. bias8 is
-the bias cell with three receiver and six converter outputs. The four
-schematics are written by xschem/pam8_cells.py (``make pam8-cells``), which
-holds the scale factors and finger rules. spice/core8.spice
-holds the six lanes (A-MSB, A-MID, A-LSB, B-MSB, B-MID, B-LSB, arm B with
-swapped converter inputs), and spice/bedpam8.spice adds the three receivers
-and bias8. Its ports are those of bedpam with mid_p, mid_n, seg_a_mid and
-seg_b_mid added.
+Each lane has the PAM-4 lane's form: stages 1 and 2 on vdd, stages 3 and 4
+on vdrv with the crossing at stage 3's gate, a standard-threshold final PMOS,
+a narrow stage-3 NMOS that centres the split duty cycle, and each bit's arms A
+and B joined at stage 3 by a coupling cell (coupling8_msb, coupling8_mid,
+coupling8_lsb) whose footer and header are gated by a NAND and a NOR of the
+two arms' stage-1 nodes. segdrv8_msb has 7 of segdrv_msb's 8 fingers in each
+stage, and segdrv8_mid and segdrv8_lsb are scaled from segdrv_msb by their
+segment load plus its 30 fF output wire (0.554 and 0.398 by width in stages 2
+to 4), with finger counts that keep segdrv_msb's width bins and every finger
+at least 0.42 um wide. Their stage 1 keeps the earlier long devices (width
+and length doubled for matching); the PAM-4 drivers moved to the minimum
+length after the drawn core parted rise and fall at sf, -40 C
+(doc/failures.rst), which the variant, simulated on the schematic, has not
+needed for its rows. Each coupling cell is 1.25 times its lane's stage 3.
+bias8 is the bias cell with three receiver and six converter outputs. The
+xschem schematics are the sources, with the reason for each size beside its
+device. spice/core8.spice holds the six lanes (A-MSB, B-MSB, A-MID, B-MID,
+A-LSB, B-LSB, arm B with swapped converter inputs, each bit's coupling cell
+between its lanes) with its own converter-to-driver wire estimates, and
+spice/bedpam8.spice adds the three receivers and bias8. Its ports are those
+of bedpam with mid_p, mid_n, seg_a_mid and seg_b_mid added.
 
 The variant's rows hold at every corner of signoff/bedpam.toml. The figures
 below come from ``signoff sim signoff/bedpam.toml prbs8 pd8 --samples 0`` at
@@ -927,7 +943,9 @@ preamble, which repeats the end of the stream.
      - Figures
    * - prbs
      - PRBS7 at 2.5 GBd
-     - symbol_errors, rlm, rise_ps, fall_ps, swing_pct, vin_mv, power_mw
+     - symbol_errors, rlm, rise_ps, fall_ps, swing_pct, vin_mv, power_mw,
+       and preshoot_mv (each segment's largest move past its rail before
+       an edge, printed without a row)
    * - rate32
      - PRBS7 at 3.2 GBd
      - rlm
@@ -936,7 +954,8 @@ preamble, which repeats the end of the stream.
      - edge_pp_ps
    * - skew
      - 0-3-0-3-1-2-1-2, repeated four times, with mismatch
-     - skew_ps
+     - skew_ps, and dcd_ps (each segment's rise-minus-fall delay, printed
+       without a row)
    * - loop
      - AC, loop broken at the feedback resistor, converter schematic with the
        extracted wiring of both loop nets and the output
@@ -952,6 +971,21 @@ preamble, which repeats the end of the stream.
    * - pd
      - pd high until 20 ns, then the clock pattern, 90 ns in all
      - idle_ua, wake_ns
+   * - idle
+     - pd low and zero differential at the pins, first at the host's
+       common mode of 1.2 V and then at 0 V from a host that is not
+       powered, 40 ns each
+     - power_mw, rail_pct (the largest distance of a segment from its
+       nearer rail, share of vdrv)
+   * - railoff
+     - one rail at 0 V and the other at 1.98 V whatever the corner: vdrv
+       off with pd high, then vdd off with pd and the reference following
+       vdd to 0 V, the host's common mode on the pins
+     - current_ua (the live rail's current)
+   * - rxbw
+     - AC from the 50 ohm sources to each receiver's differential output,
+       loaded by the core
+     - bandwidth_ghz (the lower of the two receivers' -3 dB points), gain
    * - model
      - characterisation, then PRBS7 at 2.5 GBd on the model and on the
        transistors
@@ -967,6 +1001,9 @@ preamble, which repeats the end of the stream.
    * - pd8
      - the pd bench on the PAM-8 variant, 0-7 clock pattern
      - idle_ua, wake_ns
+   * - idle8, railoff8
+     - the idle and railoff benches on the PAM-8 variant
+     - power_mw, rail_pct; current_ua
 
 The optical figures are computed by ``python3 -m bedpam.optics`` from the four
 segment voltages. The eye centre is the middle of the sampling phases whose

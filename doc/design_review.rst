@@ -45,9 +45,9 @@ not built yet.
        by stage and then resized on the extracted core, whose wiring does not
        scale with the devices. Lanes are in the order A-MSB, A-LSB, B-MSB,
        B-LSB with equal receiver trunks.
-     - skew bench, row skew (30 mismatch samples at tt), row skew_split (the
-       two split corners) and the skew without mismatch at every crossing in
-       doc/crossings.rst
+     - skew bench, row skew (30 mismatch samples at tt), row skew_corners
+       (30 samples at every other corner, the two split corners among them)
+       and the skew without mismatch at every crossing in doc/crossings.rst
    * - R4
      - A configuration of kind models runs no DRC, LVS or extraction, so a
        drawn core with a DRC error or a swapped net could still sign off.
@@ -100,16 +100,18 @@ not built yet.
      - high
      - The n-wells of the PMOS devices in the output's rising path sit on
        vdrv, and the final-gate edge is sharpened (doc/failures.rst, three
-       attempts). The split skew is still over the limit.
-     - project row skew_split at the two worst split corners, and
-       doc/crossings.rst; open in signoff/pending
+       attempts). That left the split skew over the limit; the revised lane
+       (L1 to L10 below) meets it.
+     - project row skew_corners at every corner beside tt, the two split
+       corners among them, and doc/crossings.rst
    * - R8
      - A locked row with samples runs them at tt alone, and an added corner
        does not extend it, so a split corner alone would never be sampled.
      - high
-     - A project row, skew_split, with 30 samples and statistic 3sigma at
-       the two worst split corners.
-     - signoff/bedpam.toml, row skew_split
+     - A project row, first skew_split at the two worst split corners and
+       now skew_corners at every corner beside tt, with 30 samples and
+       statistic 3sigma.
+     - signoff/bedpam.toml, row skew_corners
    * - R9
      - MSB and LSB lanes share the sign of their rise-versus-fall
        difference, which adds in full to the 1-2 and 2-1 changes, so an
@@ -176,9 +178,10 @@ splits (schematic, build/review_run). What it showed:
        3 sigma (sf, -40 C and ff, 100 C with vdrv high; fs at both
        temperatures with vdrv low), with sigma up to 6.7 ps.
      - high
-     - Not met. Body bias reaches the PMOS alone and cannot follow both sf
-       and fs. The taper retune brought no cure (doc/failures.rst).
-     - row skew_split, open in signoff/pending
+     - Not met by that fix. Body bias reaches the PMOS alone and cannot
+       follow both sf and fs, and the taper retune brought no cure
+       (doc/failures.rst). The revised lane (L1 to L10) meets the row.
+     - row skew_corners at the split corners, doc/crossings.rst
    * - F2
      - The nominal systematic skew passes the 15 ps budget at five splits
        (up to 23.4 ps).
@@ -195,9 +198,9 @@ splits (schematic, build/review_run). What it showed:
        tracked PMOS devices conduct 91 mA at tt (120 mA at ff, 100 C), a
        latch-up trigger.
      - high
-     - vdrv must be up whenever vdd is, stated in the datasheet as a supply
-       sequence. No bench covers it.
-     - datasheet, operating conditions
+     - First a supply sequence in the datasheet. The revised lane puts every
+       n-well on its own PMOS's source rail, so no sequence is needed.
+     - railoff bench, row rail_off, every corner
    * - F5
      - With pd high and vdrv above vdd at ff and fs, 100 C, the idle current
        is 45 to 50 uA, against 10 uA, because the final PMOS leaks with
@@ -364,7 +367,8 @@ bench's fitted parameters and L7 from a run of the skew row on the schematic.
      - high
      - Split corners chosen again from all twelve splits, one with vdrv high
        and one with vdrv low. Stage 3's NMOS centres the split duty cycle.
-     - corners fs_hot_vdrv_high and fs_hot_vdrv_low, row skew_corners
+     - corners fs_hot_vdrv_high and ss_cold_vdrv_low (chosen on the
+       extracted core, see the datasheet), row skew_corners
    * - L9
      - A 15 ps nominal budget with 16 ps^2 of block variance adds to about
        36 ps, because the sampled figure is about nominal plus 4.3 sigma.
@@ -417,7 +421,9 @@ core was redrawn.
      - medium
      - The bleed was removed (see M1). A capacitor across the feedback
        resistor restored the margin but raised the skew sigma from 3.6 to
-       4.3 ps, so it was not kept.
+       4.3 ps, so it was not kept. On the extracted core the margin is
+       59.7 degrees at ss_cold_vdrv_low, short of the budget by 0.3 degree
+       (row stability at 45 degrees met).
      - loop bench, row stability, every corner
    * - M3
      - Receiver bandwidth 2.45 GHz at tt and 2.07 to 2.08 GHz at ss_cold and
@@ -446,12 +452,15 @@ core was redrawn.
        only, not the worst nominal split (vdrv low) nor the other corners.
      - low
      - Row skew_corners samples every corner of the configuration beside
-       tt, with fs_hot_vdrv_low as a corner.
+       tt, with a vdrv-low split (ss_cold_vdrv_low on the extracted core)
+       as a corner.
      - row skew_corners
    * - M7
      - Power 15.18 mW at tt against the 15 mW aim.
      - low
-     - Recorded. The revised lane draws 14.8 mW on the schematic.
+     - Recorded. The revised lane drew 14.8 mW on the schematic of that
+       review; the drawn core, with its wiring and the larger stage 1,
+       draws 17.7 mW at tt extracted (aim missed, row power at 18 mW met).
      - row power at tt
 
 The reviewer also found these to hold on the schematic: nominal skew at
