@@ -24,13 +24,19 @@ def skew(time, traces, description):
     Like edges (0 to 3, 3 to 0) and opposite edges (1 to 2, 2 to 1) are kept
     apart, so a rise-versus-fall delay difference shows too.
     """
+    return max(skew_by_arm(time, traces, description).values())
+
+
+def skew_by_arm(time, traces, description):
+    """The skew of each arm, as {"a": ps, "b": ps}: its largest MSB-minus-LSB mean delay over
+    the symbol changes in which both bits switch."""
     require_pam4(description, "skew")
     symbols = np.asarray(description["symbols"])
     bits = lane_bits(description["symbols"])
     threshold = 0.5 * float(np.median(traces["vdrv_dc"]))
     edges = {name: matched_edges(time, traces[name], bits[name], description, threshold)
              for name in SEGMENTS}
-    worst = None
+    worst = {}
     for arm in ("a", "b"):
         msb, lsb = edges[f"seg_{arm}_msb"], edges[f"seg_{arm}_lsb"]
         groups = {}
@@ -41,10 +47,8 @@ def skew(time, traces, description):
             groups.setdefault(change, []).append(msb[index] - lsb[index])
         if not groups:
             raise WaveformError("no symbol change switches both bits")
-        for differences in groups.values():
-            value = abs(float(np.mean(differences)))
-            worst = value if worst is None else max(worst, value)
-    return worst * 1e12
+        worst[arm] = 1e12 * max(abs(float(np.mean(differences))) for differences in groups.values())
+    return worst
 
 
 def duty_cycle(time, traces, description):
@@ -251,7 +255,9 @@ def main(argv=None):
             figures = {"edge_ps": slowest_edge(time, traces, description)}
         elif args.command == "skew":
             time, traces = read_raw(args.raw, names)
-            figures = {"skew_ps": skew(time, traces, description), "dcd_ps": duty_cycle(time, traces, description)}
+            arms = skew_by_arm(time, traces, description)
+            figures = {"skew_ps": max(arms.values()), "skew_a_ps": arms["a"], "skew_b_ps": arms["b"],
+                       "dcd_ps": duty_cycle(time, traces, description)}
         else:
             time_on, traces_on = read_raw(args.raw_on, names)
             time_off, traces_off = read_raw(args.raw_off, names)

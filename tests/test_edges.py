@@ -286,3 +286,13 @@ def test_skew_command_prints_both_figures(tmp_path, capsys):
     assert edges.main(["skew", str(raw), "--stim", str(stim)]) == 0
     printed = capsys.readouterr().out
     assert printed.startswith("skew_ps = ") and "\ndcd_ps = " in printed
+    assert "\nskew_a_ps = " in printed and "\nskew_b_ps = " in printed
+
+
+def test_skew_of_each_arm(tmp_path):
+    delays = {name: 150e-12 for name in optics.SEGMENTS}
+    delays["seg_b_lsb"] = 170e-12
+    raw, stim = prbs_run(tmp_path, SKEW_PATTERN, power=False, delays=delays)
+    time, traces = optics.read_raw(raw, list(optics.SEGMENTS) + ["vdrv_dc"])
+    arms = edges.skew_by_arm(time, traces, optics.read_description(stim))
+    assert arms["a"] == pytest.approx(0, abs=0.5) and arms["b"] == pytest.approx(20, abs=0.5)
