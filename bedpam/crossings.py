@@ -17,6 +17,12 @@ class RecordError(Exception):
 # and the largest pre-shoot of a segment past its rail
 EXTRAS = {"dcd_ps": ("skew", "largest"), "preshoot_mv": ("prbs", "max")}
 
+# the same for the per-corner results, with each arm's skew on the skew pattern and the skew that
+# the optics gives on PRBS7 (the largest over the arms), as label: (bench, printed name, how)
+RESULT_EXTRAS = {"skew_a_ps": ("skew", "skew_a_ps", "max"), "skew_b_ps": ("skew", "skew_b_ps", "max"),
+                 "optics_skew_ps": ("prbs", "skew_ps", "max"), "dcd_ps": ("skew", "dcd_ps", "largest"),
+                 "preshoot_mv": ("prbs", "preshoot_mv", "max")}
+
 
 def load(config):
     """A configuration with its included files, the included ones first, as signoff reads it
@@ -241,13 +247,13 @@ def results(config, folder):
                 lines.append([f"{name}, no mismatch", ""] + [
                     f"{worst(found, direction):.4g}" if found and (where is None or corner in where) else ""
                     for corner, found in zip(corners, nominal)])
-    for figure, (bench, how) in EXTRAS.items():
-        cells = [figure, ""]
+    for label, (bench, figure, how) in RESULT_EXTRAS.items():
+        cells = [label, ""]
         for corner in corners:
             found = printed(folder / "all" / "spec" / bench / corner / "post.log", figure)
             if not found:
                 cells.append("no value")
-                open_items.append(f"{figure} at {corner}: the run printed no value")
+                open_items.append(f"{label} at {corner}: the run printed no value")
                 continue
             cells.append(extra_cell(found, how))
         lines.append(cells)
@@ -259,9 +265,12 @@ def render_results(header, lines, open_items, run):
            f"The figures come from {run}. Each cell is the worst value of its row at that corner;",
            "a blank cell is a corner that the row does not bear on. Sampled rows give the mean plus",
            "3 sigma of 30 fixed-seed mismatch samples, and the line below each gives the same",
-           "figure without mismatch. dcd_ps is the largest rise-minus-fall delay of a segment on",
-           "the skew pattern, with its sign, and preshoot_mv the largest move of a segment past",
-           "its rail before an edge on PRBS7.", "",
+           "figure without mismatch. skew_a_ps and skew_b_ps are each arm's skew without mismatch",
+           "on the skew pattern (the skew bench's figure per arm), optics_skew_ps the skew between",
+           "the bits of an arm that the optics gives on PRBS7 (mean delays over all edges, the",
+           "larger arm), dcd_ps the largest rise-minus-fall delay of a segment on the skew pattern,",
+           "with its sign, and preshoot_mv the largest move of a segment past its rail before an",
+           "edge on PRBS7.", "",
            ".. list-table::", "   :header-rows: 1", ""]
     for cells in [header] + lines:
         out.append(f"   * - {cells[0]}")

@@ -39,8 +39,8 @@ corners = ["fs_hot"]
 
 
 # the extra figures of each crossing's skew and prbs runs, as their post steps print them
-PRINTED = {"skew": "skew_ps = 7\ndcd_ps = 3.5\ndcd_ps = -6.25\ndcd_ps = 1\n",
-           "prbs": "rlm = 0.95\npreshoot_mv = 71\npreshoot_mv = 104\npreshoot_mv = 98\n"}
+PRINTED = {"skew": "skew_ps = 7\nskew_a_ps = 7\nskew_b_ps = 4\ndcd_ps = 3.5\ndcd_ps = -6.25\ndcd_ps = 1\n",
+           "prbs": "rlm = 0.95\nskew_ps = 1.5\npreshoot_mv = 71\npreshoot_mv = 104\npreshoot_mv = 98\n"}
 
 
 def runs(tmp_path, values, sample_values=None, printed=("sf_cold", "fs_hot")):
@@ -229,6 +229,7 @@ def test_results_give_a_column_per_corner_with_included_rows(tmp_path):
     assert rows["skew, no mismatch"] == ["", "9", ""]
     assert rows["skew_corners"] == ["at most 30", "", "26.5"]
     assert rows["dcd_ps"] == ["", "-6.25", "-6.25"]
+    assert rows["skew_b_ps"] == ["", "4", "4"] and rows["optics_skew_ps"] == ["", "1.5", "1.5"]
     assert open_items == ["rlm at fs_hot: 0.91"]
 
 
