@@ -203,10 +203,11 @@ def render(result, command, commit, conditions):
            f"The skew bench was run at {corner} ({conditions}) with {count} fixed-seed",
            "mismatch samples, once with the mismatch of every block on, and once for each block",
            "with the mismatch of every other cell switched off by a local",
-           "``.param MC_MM_SWITCH=0`` in its netlist. In its own run a block's devices keep",
-           "the draws that they have in the all-on run.",
-           "The figures are from the schematic view (core at its SPICE level, without the",
-           f"extracted wiring), run by ``{command}`` at commit {commit}.",
+           "``.param MC_MM_SWITCH=0`` in its netlist. Each run uses the same seeds, and the",
+           "correlation given below the table tests whether a block's devices draw in its own",
+           "run what they draw in the all-on run.",
+           "The figures are from the schematic view (core at its SPICE level, with the wire",
+           f"loads taken from the extraction of the drawn core), run by ``{command}`` at commit {commit}.",
            "skew_ps is the largest MSB-to-LSB mean delay difference of the bench.", "",
            ".. list-table::", "   :header-rows: 1", ""]
     for cells in [HEADER] + table_rows(result):
