@@ -241,8 +241,12 @@ def results(config, folder):
             cells.append(judged(name, corner, found, row, open_items))
         lines.append(cells)
         if samples:
-            # the same figure without mismatch, from the plain run, recorded beside the row
-            nominal = [plain_values.get((name, corner)) for corner in corners]
+            # the same figure without mismatch, from the plain run: its values where signoff kept
+            # them, else what the bench printed under the figure's name
+            bench, printed_name = figure.split(".", 1)
+            nominal = [plain_values.get((name, corner))
+                       or printed(folder / "all" / "spec" / bench / corner / "post.log", printed_name)
+                       for corner in corners]
             if any(nominal):
                 lines.append([f"{name}, no mismatch", ""] + [
                     f"{worst(found, direction):.4g}" if found and (where is None or corner in where) else ""

@@ -75,11 +75,11 @@ Ports
      - power-down, active high, on vdd
    * - vdd
      - supply
-     - 1.62 to 1.98 V, receivers, converters, bias and driver tapers
+     - 1.62 to 1.98 V, receivers, converters, bias, the drivers' stages 1
+       and 2, and the coupling's enables
    * - vdrv
      - supply
-     - 1.62 to 1.98 V, final stage of each segment driver and the n-wells of
-       the rising-path PMOS devices
+     - 1.62 to 1.98 V, the drivers' stages 3 and 4 and the A/B coupling
    * - vss
      - ground
      -
@@ -92,11 +92,12 @@ while the other is at either end of that range. The temperature range is -40
 to 100 C. No power sequence is needed: every n-well sits on its own PMOS's
 source rail, so no junction is forward-biased with either rail at 0 V, and the
 A/B coupling is cut by enables made on vdd. With one rail at 0 V and the other
-at 1.98 V the IP draws at most 0.80 uA (railoff bench, see Results).
+at 1.98 V the IP draws at most 0.80 uA (railoff bench at ff_hot, see Results).
 
 With no data at the pins (zero differential, the host's common mode or 0 V
 from a host that is not powered) and pd low, every segment rests within
-0.05% of a rail and the supplies draw at most 13.8 mW (at ff_hot) (idle bench).
+0.05% of a rail and the supplies draw at most 13.8 mW (ff_hot, idle bench;
+14.8 mW at ff_rhigh_hot over the crossings of doc/crossings.rst).
 Which rail a segment rests at is set by its converter's offset. The coupling
 of a bit conducts only while its two arms disagree, so it never fights the
 drivers in that state.
@@ -258,10 +259,10 @@ gives (cml_rx and bias on the schematic, the extracted core):
        pattern, and the four parameters are moved until every delay is
        within 0.5 ps and every edge within 1% (at most ten passes)
 
-At tt the receivers come out with a gain of 4.28, a limit of 1.04 V and a
-pole of 1.36 GHz, and the lanes with tau of 100 ps and i_up of 8.9 mA (MSB)
-and 5.2 mA (LSB), fitted on the extracted core in the model bench's run at
-commit 84766e3 named below. The model writes no file that another bench reads. The model
+At tt the receivers come out with a gain of 4.45, a limit of 0.96 V and a
+pole of 2.26 GHz, and the lanes with tau of 125 ps and i_up of 7.3 mA (MSB)
+and 4.1 mA (LSB), fitted on the extracted core in the model bench's run named
+below. The model writes no file that another bench reads. The model
 bench runs the model and the transistors on the same PRBS7 stream with the
 fixture's ripple, loads and sources, and prints both RLMs, their difference
 and the ratio of the two runs' analysis times. The model15 bench repeats the
@@ -271,263 +272,339 @@ ngspice looks up a PWL source from its first point at every step.
 ``make model-check`` runs the model bench at one corner (CORNER, default tt),
 on the extracted core or, with VIEW=sch, on the schematic.
 
-The model's figures below come from ``signoff sim signoff/bedpam.toml model
-model15 --samples 0`` at commit 84766e3. The transistor RLM is that of the
-extracted core with the receivers and bias on the schematic, on the same
-stream, and the analysis times are ngspice's own.
+The model's figures below come from the model and model15 benches of ``make
+results`` at commit e9d148c (the run of doc/results.rst). The transistor RLM
+is that of the extracted core with the receivers and bias on the schematic, on
+the same stream, and the analysis times are ngspice's own, taken with eight
+runs sharing the machine's eight cores.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - fs_low_hot
-     - fs_hot_vdrv_high
-     - sf_cold_vdrv_high
-   * - model RLM, PRBS7
-     - at least 0.92
-     - 0.9854
-     - 0.9745
-     - 0.9815
-     - 0.9744
-     - 0.9808
-     - 0.9808
-   * - transistor RLM, PRBS7
-     -
-     - 0.9854
-     - 0.9744
-     - 0.9814
-     - 0.9744
-     - 0.9806
-     - 0.9807
-   * - model RLM less transistor RLM
-     - at most 0.02
-     - 0.000003
-     - 0.000064
-     - 0.000039
-     - 0.000004
-     - 0.000157
-     - 0.000039
-   * - model RLM, PRBS15 (stretch)
-     - at least 0.92
+   * - Corner
+     - model RLM, PRBS7 (at least 0.92)
+     - transistor RLM, PRBS7
+     - difference (at most 0.02)
+     - model RLM, PRBS15 (stretch, at least 0.92)
+     - transistor PRBS7 analysis (s)
+     - model PRBS7 analysis (s)
+     - model PRBS15 analysis (s)
+   * - tt
+     - 0.9855
+     - 0.9851
+     - 0.00035
      - 0.9994
-     - 0.9903
-     - 0.9894
-     - 0.9902
-     - 0.9896
+     - 30.1
+     - 0.56
+     - 37.8
+   * - ss_cold
+     - 0.9745
+     - 0.9747
+     - 0.00020
+     - 0.9904
+     - 30.5
+     - 0.65
+     - 28.6
+   * - ff_hot
+     - 0.9812
+     - 0.9811
+     - 0.00003
      - 0.9895
-   * - transistor PRBS7 analysis time (s)
-     -
-     - 36.6
-     - 37.1
-     - 36.0
-     - 47.1
-     - 48.6
-     - 51.4
-   * - model PRBS7 analysis time (s)
-     -
-     - 1.01
-     - 1.01
-     - 1.03
-     - 1.92
-     - 1.84
-     - 1.29
-   * - model PRBS15 analysis time (s)
-     -
-     - 99.9
-     - 72.3
-     - 119.1
-     - 84.0
-     - 96.9
-     - 91.6
+     - 29.0
+     - 0.78
+     - 42.8
+   * - fs_low_hot
+     - 0.9745
+     - 0.9746
+     - 0.00010
+     - 0.9902
+     - 31.5
+     - 0.58
+     - 31.6
+   * - fs_hot_vdrv_high
+     - 0.9804
+     - 0.9801
+     - 0.00031
+     - 0.9896
+     - 30.1
+     - 0.61
+     - 41.2
+   * - ss_cold_vdrv_low
+     - 0.9744
+     - 0.9735
+     - 0.00090
+     - 0.9902
+     - 30.4
+     - 0.66
+     - 30.6
+   * - ss_cold_vdrv_high
+     - 0.9800
+     - 0.9803
+     - 0.00030
+     - 0.9897
+     - 30.2
+     - 0.57
+     - 38.7
 
-The model agrees with the transistors within 0.0002 of RLM at every corner,
+The model agrees with the transistors within 0.001 of RLM at every corner,
 because both RLMs are set by full-swing segments and the ripple on vdrv,
 which the model's pull-up passes to the segment as the final PMOS does. The
 model's PRBS15 RLM is higher than its PRBS7 RLM because the ripple's
 correlation with the 127-symbol pattern averages out over 32,767 symbols. A
-PRBS15 run takes 1.8 to 3.3 times the transistors' PRBS7 run, against the aim
-of no more (doc/failures.rst).
+PRBS15 run of the model takes 0.94 to 1.47 times the transistors' PRBS7 run,
+against the aim of no more (doc/failures.rst).
 
 .. figure:: plots/eye_model_prbs15.png
 
    Optical eye of the model on PRBS15 at tt, parameters from the extracted
-   core at tt (``make plots`` at commit 18bba43).
+   core at tt (``make plots`` at commit e80edbe).
 
 
 Results
 -------
 
 Every whole-circuit figure below is simulated on the extracted core (Magic,
-capacitance only, parallel fingers merged by bedpam.merge), with the receivers
-and the bias as schematics. The loop bench keeps the converter's schematic and
-adds the extracted wiring of its two loop nets and output, and the dcop bench probes the
-schematic cells, because capacitance-only extraction cannot move an operating
-point. The per-corner figures come from ``signoff sim signoff/bedpam.toml prbs
-rate32 ripple skew loop dcop pd --samples 0`` at commit 9ceb5d1, except the
-phase margins, which come from ``signoff sim signoff/bedpam.toml loop`` at
-commit 08d7998, after the loop bench took the converter output's wiring from
-the extraction. The skew with
-samples comes from ``signoff sim signoff/bedpam.toml skew`` at commit e7326f0
-(tt, the locked row) and from ``make crossings`` at commit cd363de (the other
-corners). The locked skew row samples at tt alone, and the project row
-skew_split at the two split corners. Figures in parentheses are recorded but
-judged by no row. fs_low_hot is a crossing that once missed the saturation
-margin, and the two split corners are the splits whose sampled skew is
-largest.
+capacitance only, parallel fingers merged by bedpam.merge with their finger
+counts), with the receivers and the bias as schematics. The loop bench keeps
+the converter's schematic and adds the extracted wiring of its two loop nets
+and output, and the dcop bench probes the schematic cells, because
+capacitance-only extraction cannot move an operating point. The PAM-8 rows
+are simulated on the variant's schematic. The corners are those of
+signoff/bedpam.toml: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
+capacitors high) and ff_hot (1.98 V, 100 C, low), which the specification
+names, and four of the project's: fs_low_hot (fs, 1.62 V, 100 C, low), a
+crossing that once missed the saturation margin; fs_hot_vdrv_high (fs, vdd
+1.62 V, vdrv 1.98 V, 100 C) and ss_cold_vdrv_low (ss, vdd 1.98 V, vdrv
+1.62 V, -40 C, high), the splits with the largest nominal skew with vdrv high
+and with vdrv low out of the twelve of benches/crossings.toml; and
+ss_cold_vdrv_high (ss, vdd 1.62 V, vdrv 1.98 V, -40 C, high), the split with
+the largest sampled skew there.
+
+.. include:: results.rst
+
+Every row is met at every corner but two. The sampled skew at
+ss_cold_vdrv_high is 33.95 ps against 30 ps, and stands in signoff/pending
+after three recorded attempts (doc/failures.rst, Skew at the splits on the
+extracted core). The stretch row rx_bandwidth is missed everywhere (1.87 to
+2.63 GHz against 3 GHz; doc/failures.rst, Receiver bandwidth). The locked
+skew row, sampled at tt, reads 14.9 ps. The total power, judged at tt alone,
+is 17.7 mW against the 18 mW row and the plan's 15 mW aim; the prbs bench
+prints it at every corner: 12.8 mW at ss_cold, 24.3 mW at ff_hot, 15.2 mW at
+fs_low_hot, 22.2 mW at fs_hot_vdrv_high, 15.5 mW at ss_cold_vdrv_low and
+20.5 mW at ss_cold_vdrv_high (the same run). The feedback loop's phase margin
+is at least 59.7 degrees (ss_cold_vdrv_low), against the row's 45 degrees
+and the plan's 60.
+
+The plan's budget for the skew (design review, L9) is missed at the splits:
+the nominal skew reaches 13.4 to 16.5 ps there against 12 ps, and the all-on
+sigma at the cold corners 4.6 to 4.7 ps against 3.5 ps (``make crossings``,
+doc/crossings.rst). The ripple displacement is at most 11.3 ps at the
+corners above and 11.9 ps over the crossings, against the 18 ps budget.
+
+Skew on both views
+~~~~~~~~~~~~~~~~~~
+
+spice/core.spice carries the drawn core's wiring as capacitors taken net by
+net from its extraction, so the schematic view stands for the drawn core. The
+extracted figures are those of doc/results.rst; the schematic figures come
+from ``signoff sim signoff/bedpam.toml prbs skew --schematic --samples 0``
+and ``signoff sim signoff/bedpam.toml skew --schematic`` at commit
+b189252, where the core, the receivers and the bias are all schematics.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Limit
      - tt
      - ss_cold
      - ff_hot
      - fs_low_hot
      - fs_hot_vdrv_high
-     - sf_cold_vdrv_high
-   * - symbol errors, PRBS7 at 2.5 GBd
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - RLM at 2.5 GBd
-     - at least 0.92
-     - 0.985
-     - 0.974
-     - 0.981
-     - 0.974
-     - 0.981
-     - 0.981
-   * - worst 20-80% rise (ps)
-     - at most 120
+     - ss_cold_vdrv_low
+     - ss_cold_vdrv_high
+   * - skew without mismatch (ps), extracted
+     - 2.2
+     - 4.0
+     - 2.2
+     - 5.1
+     - 13.7
+     - 16.5
+     - 13.4
+   * - skew without mismatch (ps), schematic
+     - 4.7
+     - 5.1
+     - 4.0
+     - 7.8
+     - 15.7
+     - 14.4
+     - 13.9
+   * - skew, mean + 3 sigma of 30 samples (ps, limit 30), extracted
+     - 14.9
+     - 23.9
+     - 15.4
+     - 24.5
+     - 29.7
+     - 28.1
+     - 33.95 (missed)
+   * - skew, mean + 3 sigma of 30 samples (ps, limit 30), schematic
+     - 16.7
+     - 22.0
+     - 17.0
+     - 27.3
+     - 32.6 (missed)
+     - 24.7
+     - 33.6 (missed)
+   * - worst 20-80% rise (ps), extracted
+     - 48.1
+     - 75.1
+     - 39.3
+     - 53.1
+     - 41.5
+     - 75.7
+     - 44.7
+   * - worst 20-80% rise (ps), schematic
+     - 51.3
+     - 78.6
+     - 42.4
+     - 56.3
+     - 44.4
+     - 79.3
+     - 47.9
+   * - worst 20-80% fall (ps), extracted
      - 39.2
-     - 68.8
-     - 31.6
-     - 44.0
-     - 37.4
-     - 37.2
-   * - worst 20-80% fall (ps)
-     - at most 120
-     - 40.4
-     - 48.5
-     - 38.6
-     - 50.6
-     - 58.9
-     - 50.4
-   * - edge displacement under ripple (ps p-p)
-     - at most 25
-     - 3.4
-     - 10.4
-     - 2.0
-     - 3.7
-     - 2.7
-     - 2.7
-   * - total power (mW)
-     - at most 18 at tt
-     - 13.6
-     - 
-     - 
-     - 
-     - 
-     - 
-   * - segment swing (%)
-     - at least 95
-     - 99.97
-     - 99.85
-     - 99.98
-     - 99.89
-     - 99.88
-     - 99.94
-   * - feedback-inverter phase margin (deg)
-     - at least 45
-     - 65.4
-     - 64.5
-     - 68.1
-     - 74.5
-     - 72.0
-     - 63.6
-   * - pin amplitude (mV)
-     - at least 150
-     - 164.8
-     - 173.3
-     - 155.0
-     - 154.8
-     - 167.3
-     - 163.1
-   * - saturation margin (mV)
-     - at least 50
-     - 136.4
-     - 109.2
-     - 138.4
-     - 63.9
-     - 67.6
-     - 182.6
-   * - current with pd high (uA)
-     - at most 10
-     - 0.00651
-     - 0.00525
-     - 0.589
-     - 0.311
-     - 3.75
-     - 0.00483
-   * - wake-up after pd falls (ns)
-     - at most 100
-     - 35.8
+     - 45.5
+     - 36.3
+     - 52.4
+     - 44.9
+     - 44.7
+     - 36.3
+   * - worst 20-80% fall (ps), schematic
      - 41.1
-     - 34.9
-     - 39.4
-     - 39.0
-     - 41.8
-   * - RLM at 3.2 GBd (stretch)
-     - at least 0.90
-     - 0.993
-     - 
-     - 
-     - 
-     - 
-     - 
-   * - MSB-to-LSB skew, mean + 3 sigma of 30 samples (ps)
-     - at most 30
-     - 28.5
-     - (39.7)
-     - (40.3)
-     -
-     - 69.4 (not met)
-     - 68.1 (not met)
-   * - MSB-to-LSB skew without mismatch (ps)
-     - (budget 15)
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 47.5
+     - 38.1
+     - 54.2
+     - 46.6
+     - 46.8
+     - 37.9
 
-The split skew row is not met, after three recorded attempts (doc/failures.rst)
-and stands in signoff/pending. Without mismatch the lane's rise-versus-fall
-difference follows process skew and temperature, and doc/crossings.rst lists
-the crossings where the skew passes 30 ps even with equal supplies (ss at
-1.62 V and 100 C, sf at -40 C, fs at 100 C). The core alone (signoff/core.toml,
-``signoff sim signoff/core.toml lanes`` at commit 9ceb5d1) gives its slowest
-segment edge as 37.2, 56.3 and 35.3 ps at tt, ss_cold and ff_hot, against
-120 ps.
+The nominal skew agrees within 2.7 ps between the views at every corner, and
+each corner's worst rise and fall within 8% (the schematic slower). With
+mismatch the locked row at tt holds on both views (14.9 ps extracted,
+16.7 ps schematic). The project row at the other corners is missed at
+ss_cold_vdrv_high on both views, and on the schematic at fs_hot_vdrv_high as
+well (32.6 ps, against 29.7 ps extracted); both stand in signoff/pending.
 
-Every bench, the PAM-8 variant's included, was also run once at 23 crossings
-of process, supply, temperature and resistor spread (doc/crossings.rst).
-Every row held there except the skew.
+Electrical and optical skew
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+skew_a_ps and skew_b_ps in the table above are the electrical skew of each
+arm on the skew pattern, nominal devices: the largest mean MSB-minus-LSB delay
+over the 0-3, 3-0, 1-2 and 2-1 changes, taken at half the rail. optics_skew_ps
+is the skew that ``make optics`` prints for the same push-pull pair on PRBS7:
+the mean delays of the two bits of an arm over all their edges, the larger
+arm. At equal supplies the two agree within 4 ps. At the splits the arms read
+11.8 to 16.5 ps while the optics reads 1.1 to 2.2 ps, because the split's
+rise-minus-fall delay (dcd_ps, up to 15 ps) moves the 1-2 and 2-1 changes in
+opposite directions, and the mean over all edges cancels it. The optical eye
+sees the electrical figure: at a 1-2 change the MSB and LSB segments switch
+that far apart.
+
+Pre-shoot
+~~~~~~~~~
+
+Just before a segment switches it moves the other way, past its rail,
+because the final inverter's gate-drain capacitance couples its input edge to
+the segment (preshoot_mv above). The largest is 99.8 mV at ss_cold_vdrv_low
+(6.2% of vdrv) and 91.3 mV at ss_cold (5.6%), against the plan's aim of 5%;
+at tt it is 60 mV (3.3%), and at the hot corners and with vdrv high 20.8 to
+58.7 mV. ``make crossings`` gives it at every crossing, up to 99.8 mV.
+
+Mismatch by block
+~~~~~~~~~~~~~~~~~
+
+``make mismatch`` splits the skew's mismatch by block on the schematic view:
+30 fixed-seed samples with every block's mismatch on, and 30 for each block
+with every other cell's mismatch off (doc/mismatch_tt.rst,
+doc/mismatch_ss_cold.rst, doc/mismatch_ss_cold_vdrv_high.rst and
+doc/mismatch_fs_hot_vdrv_high.rst, commits given in each). The converter
+(cml2cmos) holds half or more of the all-on variance everywhere:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - all-on sigma (ps)
+     - mean + 3 sigma (ps)
+     - cml_rx (%)
+     - cml2cmos (%)
+     - segdrv (%)
+     - coupling (%)
+     - bias (%)
+     - correlation of the blocks' sum with the all-on samples (shuffled)
+   * - tt
+     - 2.79
+     - 16.73
+     - 17.2
+     - 62.8
+     - 15.4
+     - 2.1
+     - 1.0
+     - 0.74 (0.07)
+   * - ss_cold
+     - 4.00
+     - 21.97
+     - 15.8
+     - 68.9
+     - 18.1
+     - 3.1
+     - 2.4
+     - 0.76 (-0.30)
+   * - ss_cold_vdrv_high
+     - 4.49
+     - 33.61
+     - 9.1
+     - 53.9
+     - 21.2
+     - 4.2
+     - 1.9
+     - 0.62 (-0.10)
+   * - fs_hot_vdrv_high
+     - 3.99
+     - 32.55
+     - 16.8
+     - 50.0
+     - 13.3
+     - 3.4
+     - 0.2
+     - 0.70 (0.20)
+
+The plan's all-on budget of 3.5 ps holds at tt and is missed at the other
+three. The blocks' sum follows the all-on samples with a correlation of 0.62
+to 0.76, against -0.30 to 0.20 with each block's samples shuffled, so each
+block's run keeps most of its all-on draws; the skew is the largest of
+several absolute differences, so the blocks' shares need not add to 100%.
+
+Crossings
+~~~~~~~~~
+
+Every bench, the PAM-8 variant's included, was also run once at 25 crossings
+of process, supply, temperature and resistor spread, and the skew's 30
+samples at fourteen of them (``make crossings`` at commit 55c5b75,
+doc/crossings.rst). Every row holds at every crossing without mismatch. With
+mismatch the skew exceeds 30 ps at ss_cold_vdrv_high (33.95 ps) and
+sf_cold_vdrv_high (30.53 ps), both in signoff/pending.
+
+The core alone (signoff/core.toml, ``signoff sim signoff/core.toml lanes`` at
+commit f28e90b) gives its slowest segment edge as 39.5, 58.3 and 33.2 ps at
+tt, ss_cold and ff_hot, against 120 ps. signoff/core.toml also holds the
+drawn core to zero DRC errors (the kit's KLayout deck and Magic's rules) and
+an LVS match, and its planted layout fault (arm B's converter inputs crossed
+back) is caught by LVS.
 
 .. figure:: plots/eye_tt.png
 
-   Optical eye of the PRBS7 run at tt (tt_1v8 of ``make plots``), extracted
-   core.
+   Optical eye of the PRBS7 run at tt (tt_1v8 of ``make plots`` at commit
+   e80edbe), extracted core.
 
 .. figure:: plots/eye_ss_cold.png
 
@@ -550,210 +627,7 @@ hardly on the process.
 .. figure:: plots/rlm_supply.png
 
    RLM against supply at each process corner, 27 C, extracted core
-   (``make plots``).
-
-Rows
-----
-
-Every row of signoff/bedpam.toml and signoff/core.toml is listed below with
-its worst result over the corners. The view says what was simulated: the
-extracted core (with the receivers and bias on the schematic), the schematic,
-or the model. The runs are:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Command
-     - Commit
-   * - A
-     - ``signoff sim signoff/bedpam.toml prbs rate32 ripple skew loop dcop pd --samples 0``
-     - 9ceb5d1
-   * - B
-     - ``signoff sim signoff/bedpam.toml skew`` (30 samples at tt)
-     - e7326f0
-   * - C
-     - ``make crossings`` (samples at the split corners)
-     - cd363de
-   * - D
-     - ``signoff sim signoff/core.toml lanes``
-     - 9ceb5d1
-   * - E
-     - ``signoff sim signoff/bedpam.toml loop``
-     - 08d7998
-   * - F
-     - ``signoff sim signoff/bedpam.toml model model15 --samples 0``
-     - 84766e3
-   * - G
-     - ``signoff sim signoff/bedpam.toml prbs8 pd8 --samples 0``
-     - 1ab67e9
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Result
-     - Worst at
-     - View
-     - Run
-   * - symbol errors, PRBS7 at 2.5 GBd
-     - 0
-     - 0
-     - every corner
-     - extracted
-     - A
-   * - RLM at 2.5 GBd
-     - at least 0.92
-     - 0.974
-     - fs_low_hot
-     - extracted
-     - A
-   * - segment 20-80% rise
-     - at most 120 ps
-     - 68.8 ps
-     - ss_cold
-     - extracted
-     - A
-   * - segment 20-80% fall
-     - at most 120 ps
-     - 58.9 ps
-     - fs_hot_vdrv_high
-     - extracted
-     - A
-   * - MSB-to-LSB skew, mean + 3 sigma, 30 samples at tt
-     - at most 30 ps
-     - 28.5 ps
-     - tt
-     - extracted
-     - B
-   * - the same at the two split corners (project row)
-     - at most 30 ps
-     - 69.4 ps, not met
-     - fs_hot_vdrv_high
-     - extracted
-     - C
-   * - edge displacement under vdrv ripple
-     - at most 25 ps p-p
-     - 10.4 ps
-     - ss_cold
-     - extracted
-     - A
-   * - total power at tt
-     - at most 18 mW
-     - 13.6 mW
-     - tt
-     - extracted
-     - A
-   * - segment swing
-     - at least 95%
-     - 99.85%
-     - ss_cold
-     - extracted
-     - A
-   * - feedback-inverter phase margin
-     - at least 45 deg
-     - 63.6 deg
-     - sf_cold_vdrv_high
-     - schematic converter, extracted wiring
-     - E
-   * - pin amplitude (project row)
-     - at least 150 mV
-     - 154.8 mV
-     - fs_low_hot
-     - extracted
-     - A
-   * - saturation margin (project row)
-     - at least 50 mV
-     - 63.9 mV
-     - fs_low_hot
-     - schematic
-     - A
-   * - current with pd high (project row)
-     - at most 10 uA
-     - 3.75 uA
-     - fs_hot_vdrv_high
-     - extracted
-     - A
-   * - wake-up after pd falls (project row)
-     - at most 100 ns
-     - 41.8 ns
-     - sf_cold_vdrv_high
-     - extracted
-     - A
-   * - slowest segment edge of the core alone (core.toml)
-     - at most 120 ps
-     - 56.3 ps
-     - ss_cold
-     - extracted
-     - D
-   * - RLM at 3.2 GBd (stretch)
-     - at least 0.90
-     - 0.993
-     - tt
-     - extracted
-     - A
-   * - model agreement: model RLM less transistor RLM, PRBS7
-     - at most 0.02
-     - 0.00016
-     - fs_hot_vdrv_high
-     - model against extracted
-     - F
-   * - model RLM on PRBS7 (project row)
-     - at least 0.92
-     - 0.974
-     - fs_low_hot
-     - model
-     - F
-   * - model RLM on PRBS15 (stretch)
-     - at least 0.92
-     - 0.989
-     - ff_hot
-     - model
-     - F
-   * - PAM-8 symbol errors, PRBS7 at 2.5 GBd (project row)
-     - 0
-     - 0
-     - every corner
-     - schematic
-     - G
-   * - PAM-8 step ratio, smallest over mean step (project row)
-     - at least 0.85
-     - 0.929
-     - ff_hot
-     - schematic
-     - G
-   * - PAM-8 segment 20-80% rise (project row)
-     - at most 120 ps
-     - 61.6 ps
-     - ss_cold
-     - schematic
-     - G
-   * - PAM-8 segment 20-80% fall (project row)
-     - at most 120 ps
-     - 51.2 ps
-     - fs_hot_vdrv_high
-     - schematic
-     - G
-   * - PAM-8 pin amplitude (project row)
-     - at least 150 mV
-     - 155.0 mV
-     - fs_low_hot
-     - schematic
-     - G
-   * - PAM-8 current with pd high (project row)
-     - at most 10 uA
-     - 4.72 uA
-     - fs_hot_vdrv_high
-     - schematic
-     - G
-   * - PAM-8 wake-up after pd falls (project row)
-     - at most 100 ns
-     - 45.8 ns
-     - sf_cold_vdrv_high
-     - schematic
-     - G
-
+   (``make plots`` at commit e80edbe).
 
 PAM-8 variant
 -------------
@@ -820,103 +694,16 @@ between its lanes) with its own converter-to-driver wire estimates, and
 spice/bedpam8.spice adds the three receivers and bias8. Its ports are those
 of bedpam with mid_p, mid_n, seg_a_mid and seg_b_mid added.
 
-The variant's rows hold at every corner of signoff/bedpam.toml. The figures
-below come from ``signoff sim signoff/bedpam.toml prbs8 pd8 --samples 0`` at
-commit 1ab67e9, on the schematic with wire-load estimates. Figures without a
-limit are recorded and judged by no row. The power exceeds the PAM-4
-variant's 18 mW at ff_hot, which no row bounds for PAM-8.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - fs_low_hot
-     - fs_hot_vdrv_high
-     - sf_cold_vdrv_high
-   * - symbol errors, PRBS7 at 2.5 GBd
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - step ratio
-     - at least 0.85
-     - 0.942
-     - 0.955
-     - 0.929
-     - 0.954
-     - 0.932
-     - 0.932
-   * - worst 20-80% rise (ps)
-     - at most 120
-     - 35.5
-     - 61.6
-     - 27.9
-     - 39.1
-     - 33.2
-     - 34.5
-   * - worst 20-80% fall (ps)
-     - at most 120
-     - 34.6
-     - 41.0
-     - 31.8
-     - 43.8
-     - 51.2
-     - 42.9
-   * - pin amplitude (mV)
-     - at least 150
-     - 165.0
-     - 173.5
-     - 155.1
-     - 155.0
-     - 167.5
-     - 163.3
-   * - current with pd high (uA)
-     - at most 10
-     - 0.0056
-     - 0.0029
-     - 0.877
-     - 0.490
-     - 4.72
-     - 0.0027
-   * - wake-up after pd falls (ns)
-     - at most 100
-     - 40.9
-     - 45.0
-     - 38.0
-     - 44.6
-     - 43.4
-     - 45.8
-   * - segment swing (%)
-     -
-     - 99.97
-     - 99.89
-     - 99.98
-     - 99.92
-     - 99.95
-     - 99.97
-   * - largest bit-to-bit skew in an arm (ps)
-     -
-     - 3.3
-     - 7.2
-     - 2.2
-     - 6.0
-     - 5.9
-     - 4.0
-   * - total power (mW)
-     -
-     - 16.3
-     - 12.1
-     - 23.5
-     - 14.3
-     - 15.2
-     - 13.3
+The variant's rows (pam8_function, pam8_step_ratio, pam8_rise, pam8_fall,
+pam8_vin, pam8_pd_current, pam8_pd_wake, pam8_idle_power, pam8_idle_rail and
+pam8_rail_off) hold at every corner of signoff/bedpam.toml (doc/results.rst,
+on the schematic) and at all 25 crossings (doc/crossings.rst). The idle power
+is bounded at 27 mW, 1.5 times the PAM-4 row, for the third bit's receiver and
+lanes. The prbs8 bench also prints, with no row, the largest bit-to-bit skew
+in an arm on PRBS7 (0.8 ps at tt, at most 2.8 ps over the corners), the
+segment swing (at least 98.96%) and the total power, 19.5 mW at tt, 13.9 mW
+at ss_cold and 27.7 mW at ff_hot (the same ``make results`` run). No row
+bounds the variant's power while it sends data.
 
 Testbenches
 -----------

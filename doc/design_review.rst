@@ -367,14 +367,18 @@ bench's fitted parameters and L7 from a run of the skew row on the schematic.
      - high
      - Split corners chosen again from all twelve splits, one with vdrv high
        and one with vdrv low. Stage 3's NMOS centres the split duty cycle.
-     - corners fs_hot_vdrv_high and ss_cold_vdrv_low (chosen on the
-       extracted core, see the datasheet), row skew_corners
+     - corners fs_hot_vdrv_high and ss_cold_vdrv_low (chosen nominally on
+       the extracted core), and ss_cold_vdrv_high, the split with the
+       largest sampled skew in ``make crossings``; row skew_corners, missed
+       at ss_cold_vdrv_high and open in signoff/pending
    * - L9
      - A 15 ps nominal budget with 16 ps^2 of block variance adds to about
        36 ps, because the sampled figure is about nominal plus 4.3 sigma.
      - high
-     - Nominal skew within 12 ps and all-on sigma within 3.5 ps.
-     - row skew_corners, ``make mismatch``
+     - Nominal skew within 12 ps and all-on sigma within 3.5 ps. On the
+       drawn core both are missed at the splits (nominal up to 16.5 ps,
+       sigma up to 4.7 ps, see M4 and signoff/pending).
+     - row skew_corners, ``make crossings``, ``make mismatch``
    * - L10
      - With no data at the pins both stage-3 nodes of a bit sit high and full
        coupling inverters pull against stage 3, 16 mA from vdrv at tt.
@@ -438,8 +442,14 @@ core was redrawn.
      - All-on skew sigma 3.68 ps at ff, 100 C, vdd 1.62 V, vdrv 1.98 V
        against the 3.5 ps budget.
      - low
-     - Recorded against the budget. Mean plus 3 sigma holds within 27 ps.
-     - row skew_corners, ``make mismatch``
+     - Recorded against the budget. On the drawn core the sigma reaches 4.6
+       to 4.7 ps at the cold corners, and mean plus 3 sigma passes 27 ps at
+       six splits and 30 ps at ss_cold_vdrv_high and sf_cold_vdrv_high
+       (``make crossings``); the converter holds 54 to 69% of the variance
+       (``make mismatch`` at tt, ss_cold and ss_cold_vdrv_high). Open in
+       signoff/pending.
+     - row skew_corners (corner ss_cold_vdrv_high), ``make crossings``,
+       ``make mismatch``
    * - M5
      - Rise 67.6 to 68.7 ps at ss_cold against a 60 ps aim, fall 38 ps, and
        pre-shoot of 98 to 107 mV (6.1 to 6.6% of vdrv) against the 5% aim.

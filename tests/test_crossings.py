@@ -233,6 +233,16 @@ def test_results_give_a_column_per_corner_with_included_rows(tmp_path):
     assert open_items == ["rlm at fs_hot: 0.91"]
 
 
+def test_results_take_the_nominal_skew_from_the_bench_when_signoff_kept_none(tmp_path):
+    samples = 'skew,"tt, 3sigma of 30 samples",22,ps,extracted\n'
+    config, folder = result_runs(tmp_path, "rlm,tt,0.98,,extracted\n", samples)
+    _, lines, _ = crossings.results(config, folder)
+    rows = {cells[0]: cells[1:] for cells in lines}
+    # the skew bench printed skew_ps = 7 at both corners, and the locked row bears on tt alone
+    assert rows["skew, no mismatch"] == ["", "7", ""]
+    assert rows["skew_corners, no mismatch"] == ["", "", "7"]
+
+
 def test_results_list_a_corner_without_a_value(tmp_path):
     config, folder = result_runs(tmp_path, "rlm,tt,0.98,,extracted\n", "")
     _, lines, open_items = crossings.results(config, folder)

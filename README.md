@@ -6,50 +6,66 @@ The IP holds no logic. The PRBS source, the Gray coding and the decoding into bi
 
 ```
  msb_p/n ─►[cml_rx]─┬─►[cml2cmos]──►[segdrv_msb]──► seg_a_msb   arm A
-   (100 Ω term)     └─►[cml2cmos]*─►[segdrv_msb]──► seg_b_msb   arm B, inputs swapped
+   (100 Ω term)     │                  ╎ [coupling_msb]
+                    └─►[cml2cmos]*─►[segdrv_msb]──► seg_b_msb   arm B, inputs swapped
  lsb_p/n ─►[cml_rx]─┬─►[cml2cmos]──►[segdrv_lsb]──► seg_a_lsb
+                    │                  ╎ [coupling_lsb]
                     └─►[cml2cmos]*─►[segdrv_lsb]──► seg_b_lsb
  iref, pd ─►[bias]──► tail currents to both cml_rx and all four cml2cmos
- all blocks on vdd except the final inverter of each segment driver, which is on vdrv;
- the drawn core holds the four cml2cmos and segdrv lanes
+ receivers, converters, bias and driver stages 1-2 on vdd; driver stages 3-4 and the
+ A/B coupling at stage 3 on vdrv; the drawn core holds the four lanes and the two couplings
 ```
+
+No power sequence is needed: every n-well sits on its own PMOS's source rail, and the A/B coupling is enabled from vdd only while the two arms of a bit disagree, so either rail may be at 0 V while the other is up (row rail_off).
 
 ## Results
 
-The figures below are the worst over the corners of signoff/bedpam.toml: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 100 C, resistors and capacitors low), fs_low_hot (fs, 1.62 V, 100 C, resistors and capacitors low) and the two worst split crossings, fs_hot_vdrv_high (fs, vdd 1.62 V, vdrv 1.98 V, 100 C) and sf_cold_vdrv_high (sf, vdd 1.62 V, vdrv 1.98 V, -40 C). Every whole-circuit row runs on the extracted core (Magic, capacitance only, parallel fingers merged) with the receivers and bias as schematics. The loop and dcop rows keep the converter on its schematic, because the flat extraction has no hierarchy to probe, and the loop bench adds the extracted wiring of its nets. Runs: A is `signoff sim signoff/bedpam.toml prbs rate32 ripple skew loop dcop pd --samples 0` at commit 9ceb5d1, B is the 30 skew samples of `signoff sim signoff/bedpam.toml skew` at commit e7326f0, C is `make crossings` at commit cd363de, D is `signoff sim signoff/core.toml lanes` at commit 9ceb5d1, E is `signoff sim signoff/bedpam.toml loop` at commit 08d7998, after the loop bench took the converter output's wiring from the extraction, F is `signoff sim signoff/bedpam.toml model model15 --samples 0` at commit 84766e3, and G is `signoff sim signoff/bedpam.toml prbs8 pd8 --samples 0` at commit 1ab67e9. The model rows compare the Verilog-A model, whose parameters come from that corner's runs of the receivers, bias and extracted core, with those transistors. The PAM-8 variant is simulated on the schematic with wire-load estimates.
+The figures below are the worst over the seven corners of signoff/bedpam.toml: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 100 C, resistors and capacitors low), fs_low_hot (fs, 1.62 V, 100 C, low), and three splits of vdd and vdrv: fs_hot_vdrv_high (fs, vdd 1.62 V, vdrv 1.98 V, 100 C), ss_cold_vdrv_low (ss, vdd 1.98 V, vdrv 1.62 V, -40 C) and ss_cold_vdrv_high (ss, vdd 1.62 V, vdrv 1.98 V, -40 C). Every whole-circuit row runs on the extracted core (Magic, capacitance only, parallel fingers merged) with the receivers and bias as schematics; the loop and dcop benches keep the converter on its schematic, the loop bench with the extracted wiring of its nets, and the PAM-8 variant is simulated on its schematic. Unless a row says otherwise, the run is R, `make results` at commit e9d148c, whose every value per corner is in doc/results.rst. S is the schematic view, `signoff sim signoff/bedpam.toml prbs skew --schematic --samples 0` and `signoff sim signoff/bedpam.toml skew --schematic` at commit b189252; C is `make crossings` at commit 55c5b75 (doc/crossings.rst); K is `signoff sim signoff/core.toml lanes` at commit f28e90b.
 
 | Row | Limit | Result | Worst at | View | Run |
 |---|---|---|---|---|---|
-| symbol errors, PRBS7 at 2.5 GBd | 0 | 0 | every corner | extracted | A |
-| RLM at 2.5 GBd | at least 0.92 | 0.974 | fs_low_hot | extracted | A |
-| segment 20-80% rise | at most 120 ps | 68.8 ps | ss_cold | extracted | A |
-| segment 20-80% fall | at most 120 ps | 58.9 ps | fs_hot_vdrv_high | extracted | A |
-| MSB-to-LSB skew, mean + 3 sigma, 30 samples at tt | at most 30 ps | 28.5 ps | tt | extracted | B |
-| the same at the two split corners (project row) | at most 30 ps | 69.4 ps, not met | fs_hot_vdrv_high | extracted | C |
-| edge displacement under vdrv ripple | at most 25 ps p-p | 10.4 ps | ss_cold | extracted | A |
-| total power at tt | at most 18 mW | 13.6 mW | tt | extracted | A |
-| segment swing | at least 95% | 99.85% | ss_cold | extracted | A |
-| feedback-inverter phase margin | at least 45 deg | 63.6 deg | sf_cold_vdrv_high | schematic converter, extracted wiring | E |
-| pin amplitude (project row) | at least 150 mV | 154.8 mV | fs_low_hot | extracted | A |
-| saturation margin (project row) | at least 50 mV | 63.9 mV | fs_low_hot | schematic | A |
-| current with pd high (project row) | at most 10 uA | 3.75 uA | fs_hot_vdrv_high | extracted | A |
-| wake-up after pd falls (project row) | at most 100 ns | 41.8 ns | sf_cold_vdrv_high | extracted | A |
-| slowest segment edge of the core alone (core.toml) | at most 120 ps | 56.3 ps | ss_cold | extracted | D |
-| RLM at 3.2 GBd (stretch) | at least 0.90 | 0.993 | tt | extracted | A |
-| model agreement: model RLM less transistor RLM, PRBS7 | at most 0.02 | 0.00016 | fs_hot_vdrv_high | model against extracted | F |
-| model RLM on PRBS7 (project row) | at least 0.92 | 0.974 | fs_low_hot | model | F |
-| model RLM on PRBS15 (stretch) | at least 0.92 | 0.989 | ff_hot | model | F |
-| PAM-8 symbol errors, PRBS7 at 2.5 GBd (project row) | 0 | 0 | every corner | schematic | G |
-| PAM-8 step ratio, smallest over mean step (project row) | at least 0.85 | 0.929 | ff_hot | schematic | G |
-| PAM-8 segment 20-80% rise (project row) | at most 120 ps | 61.6 ps | ss_cold | schematic | G |
-| PAM-8 segment 20-80% fall (project row) | at most 120 ps | 51.2 ps | fs_hot_vdrv_high | schematic | G |
-| PAM-8 pin amplitude (project row) | at least 150 mV | 155.0 mV | fs_low_hot | schematic | G |
-| PAM-8 current with pd high (project row) | at most 10 uA | 4.72 uA | fs_hot_vdrv_high | schematic | G |
-| PAM-8 wake-up after pd falls (project row) | at most 100 ns | 45.8 ns | sf_cold_vdrv_high | schematic | G |
+| symbol errors, PRBS7 at 2.5 GBd | 0 | 0 | every corner | extracted | R |
+| RLM at 2.5 GBd | at least 0.92 | 0.9735 | ss_cold_vdrv_low | extracted | R |
+| segment 20-80% rise | at most 120 ps | 75.7 ps | ss_cold_vdrv_low | extracted | R |
+| segment 20-80% fall | at most 120 ps | 52.4 ps | fs_low_hot | extracted | R |
+| MSB-to-LSB skew, mean + 3 sigma of 30 samples at tt | at most 30 ps | 14.9 ps | tt | extracted | R |
+| the same on the schematic | at most 30 ps | 16.7 ps | tt | schematic | S |
+| the same at every other corner (project row skew_corners) | at most 30 ps | 33.95 ps, missed (signoff/pending); 29.66 ps at the next worst, fs_hot_vdrv_high | ss_cold_vdrv_high | extracted | R |
+| the same on the schematic | at most 30 ps | 33.6 ps, missed; 32.6 ps, missed, at fs_hot_vdrv_high | ss_cold_vdrv_high | schematic | S |
+| skew without mismatch | (plan budget 12 ps) | 16.5 ps (schematic 15.7 ps, at fs_hot_vdrv_high) | ss_cold_vdrv_low | extracted, schematic | R, S |
+| edge displacement under vdrv ripple | at most 25 ps p-p | 11.3 ps | ss_cold_vdrv_low | extracted | R |
+| total power at tt | at most 18 mW | 17.7 mW (plan aim 15 mW) | tt | extracted | R |
+| segment swing | at least 95% | 98.89% | fs_low_hot | extracted | R |
+| feedback-inverter phase margin | at least 45 deg | 59.7 deg | ss_cold_vdrv_low | schematic converter, extracted wiring | R |
+| pin amplitude (project row) | at least 150 mV | 154.8 mV | fs_low_hot | extracted | R |
+| saturation margin (project row) | at least 50 mV | 88.6 mV | fs_hot_vdrv_high | schematic | R |
+| current with pd high (project row) | at most 10 uA | 0.96 uA | ff_hot | extracted | R |
+| wake-up after pd falls (project row) | at most 100 ns | 41.3 ns | ss_cold_vdrv_high | extracted | R |
+| supply power with no data at the pins and pd low (project row) | at most 18 mW | 13.8 mW | ff_hot | extracted | R |
+| largest distance of a segment from its rail in that state (project row) | at most 10% | 0.05% | ss_cold | extracted | R |
+| supply current with one rail at 0 V and the other at 1.98 V (project row) | at most 10 uA | 0.80 uA | ff_hot | extracted | R |
+| receiver bandwidth (stretch) | at least 3 GHz | 1.87 GHz, missed | ss_cold | extracted | R |
+| slowest segment edge of the core alone (core.toml) | at most 120 ps | 58.3 ps | ss_cold | extracted | K |
+| RLM at 3.2 GBd (stretch) | at least 0.90 | 0.9927 | tt | extracted | R |
+| model agreement: model RLM less transistor RLM, PRBS7 | at most 0.02 | 0.0009 | ss_cold_vdrv_low | model against extracted | R |
+| model RLM on PRBS7 (project row) | at least 0.92 | 0.9744 | ss_cold_vdrv_low | model | R |
+| model RLM on PRBS15 (stretch) | at least 0.92 | 0.9895 | ff_hot | model | R |
+| PAM-8 symbol errors, PRBS7 at 2.5 GBd (project row) | 0 | 0 | every corner | schematic | R |
+| PAM-8 step ratio, smallest over mean step (project row) | at least 0.85 | 0.933 | ff_hot | schematic | R |
+| PAM-8 segment 20-80% rise (project row) | at most 120 ps | 70.1 ps | ss_cold_vdrv_low | schematic | R |
+| PAM-8 segment 20-80% fall (project row) | at most 120 ps | 46.4 ps | fs_low_hot | schematic | R |
+| PAM-8 pin amplitude (project row) | at least 150 mV | 154.8 mV | fs_low_hot | schematic | R |
+| PAM-8 current with pd high (project row) | at most 10 uA | 1.21 uA | ff_hot | schematic | R |
+| PAM-8 wake-up after pd falls (project row) | at most 100 ns | 45.6 ns | ss_cold | schematic | R |
+| PAM-8 idle power (project row) | at most 27 mW | 19.8 mW | ff_hot | schematic | R |
+| PAM-8 idle distance from a rail (project row) | at most 10% | 0.05% | ss_cold | schematic | R |
+| PAM-8 current with one rail off (project row) | at most 10 uA | 1.02 uA | ff_hot | schematic | R |
 
-signoff/core.toml also holds the drawn core to zero DRC errors (KLayout deck and Magic's rules) and an LVS match, and its planted layout fault (arm B's converter inputs crossed back) is caught by LVS. The circuit faults of signoff/bedpam.toml are both in the receiver, which stays schematic. Its load resistors at twice their length are caught by the saturation margin. One load resistor at twice its length gives the receiver an output offset of about 0.33 V, which the characterisation carries into the model's receiver, and the model's RLM then misses its project row model_rlm at every corner (0.62 to 0.90 in the fault check of `.ci/run` at commit be0dd05).
+Over the 25 crossings of doc/crossings.rst (run C) every row holds without mismatch; with 30 mismatch samples the skew exceeds 30 ps at ss_cold_vdrv_high (33.95 ps) and sf_cold_vdrv_high (30.53 ps). The plan's budgets are missed at the splits: nominal skew up to 16.5 ps against 12 ps, all-on sigma up to 4.7 ps against 3.5 ps at the cold corners. Segments pre-shoot by up to 99.8 mV (6.2% of vdrv) at ss_cold_vdrv_low against a 5% aim. The datasheet gives every corner, the electrical skew of each arm beside the optics' skew, and the skew's mismatch by block (`make mismatch`).
 
-signoff/pending lists every row that is not met, so `signoff run signoff/bedpam.toml` ends `SIGNOFF OPEN`, and `signoff run signoff/core.toml` ends `SIGNOFF PASS`. With vdd and vdrv at opposite ends of their range, the skew is over its limit at the two split corners, and doc/crossings.rst lists the crossings of process, supply and temperature where the skew without mismatch passes 30 ps.
+signoff/core.toml also holds the drawn core to zero DRC errors (KLayout deck and Magic's rules) and an LVS match, and its planted layout fault (arm B's converter inputs crossed back) is caught by LVS. The circuit faults of signoff/bedpam.toml are both in the receiver, which stays schematic. Its load resistors at twice their length are caught by the saturation margin (-134.9 mV at fs_hot_vdrv_high). One load resistor at twice its length gives the receiver an output offset that the characterisation carries into the model's receiver, and the model's RLM then misses its project row model_rlm at every corner (0.74 to 0.86, `signoff run signoff/bedpam.toml --only faults` at commit bb50909 with the patches of d6d639e).
+
+signoff/pending lists every row that is not met, so `signoff run signoff/bedpam.toml` ends `SIGNOFF OPEN`, and `signoff run signoff/core.toml` ends `SIGNOFF PASS`.
 
 ## Setting up
 
@@ -60,7 +76,7 @@ make tran optics
 make test
 ```
 
-The first runs the whole circuit on a PRBS7 stream at typical (schematic cells) and prints the optical levels, RLM, edges, skew and jitter. The second runs the tests. Both install the Python package (numpy, spicelib to read ngspice raw files, matplotlib, pytest) on first use. `.ci/run` builds everything from a fresh clone, runs the tests, then runs `signoff run` on signoff/bedpam.toml and signoff/core.toml.
+The first runs the whole circuit on a PRBS7 stream at typical (schematic cells, the core with its extracted wire loads) and prints the optical levels, RLM, edges, skew and jitter. The second runs the tests. Both install the Python package (numpy, spicelib to read ngspice raw files, matplotlib, pytest) on first use. `.ci/run` builds everything from a fresh clone, runs the tests, then runs `signoff run` on signoff/bedpam.toml and signoff/core.toml.
 
 ## Make targets
 
@@ -68,8 +84,8 @@ The first runs the whole circuit on a PRBS7 stream at typical (schematic cells) 
 |---|---|
 | `make netlist` | xschem netlists of the leaf cells into build/xschem |
 | `make stim` | PWL stimulus of the data pins into build/stim |
-| `make tran CORNER=ss VDD=1.62 TEMP=-40` | whole circuit on PRBS7, with the schematic cells (VIEW=sch, the default) or the extracted core (VIEW=pex). It writes out/ss_m40_sch.raw and out/ss_m40_sch.json, the stimulus description with the run's process, supplies, temperature, spreads and view. VDRV, RES and CAP can be set too. The name holds the process, temperature and view only, so runs that differ in supply alone share it unless RAW names another |
-| `make optics RAW=out/ss_m40_sch.raw LENGTHS=980,520` | prints a table of a run with units: the raw file, its corner and view where the description or the file name records them, the segment lengths, the optical levels, RLM, each segment's rise and fall, skew, edge jitter, pin amplitude and power. Without `--table`, `python3 -m bedpam.optics` prints the `name = value` lines that signoff reads |
+| `make tran CORNER=ss VDD=1.62 TEMP=-40` | whole circuit on PRBS7, with the schematic cells (VIEW=sch, the default) or the extracted core (VIEW=pex). The schematic view writes out/ss_m40.raw and out/ss_m40.json, the stimulus description with the run's process, supplies, temperature, spreads and view; the extracted view writes out/ss_m40_pex.raw. VDRV, RES and CAP can be set too. The name holds the process, temperature and view only, so runs that differ in supply alone share it unless RAW names another |
+| `make optics RAW=out/ss_m40.raw LENGTHS=980,520` | prints a table of a run with units: the raw file, its corner and view where the description or the file name records them, the segment lengths, the optical levels, RLM, each segment's rise and fall, skew, edge jitter, pin amplitude and power. Without `--table`, `python3 -m bedpam.optics` prints the `name = value` lines that signoff reads |
 | `make eye CORNER=ss VDD=1.62 TEMP=-40 VIEW=pex` | the run of `make tran` with the same settings, then its optical eye beside it (out/ss_m40_pex_eye.png), titled with the run's process, supplies, temperature and view |
 | `make eye RAW=out/ss_m40_pex.raw` | the optical eye of an existing run, with no simulation |
 | `make layout` | the drawn core, build/layout/core.gds, from layout/core.tcl |
@@ -77,14 +93,15 @@ The first runs the whole circuit on a PRBS7 stream at typical (schematic cells) 
 | `make pex` | the core's extraction (build/extracted/core.spice) and the same with parallel fingers merged |
 | `make model` | the Verilog-A model compiled by OpenVAF into build/model |
 | `make model-check CORNER=tt` | the model bench at one corner, characterisation and then model and transistors on PRBS7, on the extracted core (VIEW=pex, the default for this target) or on the schematic (VIEW=sch, `signoff sim --schematic`). It prints both RLMs and their difference, each line headed by the view, and signoff's last line, which lists the cells simulated from their schematics. signoff's rows say "on the schematic" in either view, because the receivers and bias have no layout. The runs are kept in build/model/check_CORNER_VIEW |
-| `make plots` | the datasheet's plots in doc/plots and its RLM table doc/rlm_supply.rst, from runs of the extracted core at 15 process and supply corners and ss_cold, and of the model on PRBS15 (about 10 minutes with JOBS=3) |
-| `make crossings` | every bench at every crossing of benches/crossings.toml, with the skew's samples, written to doc/crossings.rst (about 35 minutes on 8 cores) |
-| `make mismatch CORNER=tt` | the skew bench's mismatch split by block, on the schematic. For each block of bedpam/mismatch.py (cml_rx, cml2cmos, segdrv for both driver cells, and bias) the netlists are copied to build/mismatch/BLOCK with the mismatch of every other cell switched off, and 30 fixed-seed samples are run, then 30 more with every block's mismatch on. It prints and writes doc/mismatch_CORNER.rst, with each block's sigma, variance and share of the all-on variance, the sum of the block variances, the variance of the blocks' values added sample by sample, and the all-on mean, sigma and mean plus 3 sigma. A run that leaves fewer samples fails the target. CORNER is tt or a crossing of benches/crossings.toml (about 8 minutes on 8 cores, 11 with other runs sharing them) |
+| `make plots` | the datasheet's plots in doc/plots and its RLM table doc/rlm_supply.rst, from runs of the extracted core at 15 process and supply corners and ss_cold, and of the model on PRBS15 (about 3 minutes on 8 cores at commit e80edbe) |
+| `make crossings` | every bench at every crossing of benches/crossings.toml, with the skew's samples, written to doc/crossings.rst (23 minutes on 8 cores at commit 55c5b75) |
+| `make results` | every bench of signoff/bedpam.toml at each of its corners, and the skew's samples, written to doc/results.rst, the datasheet's per-corner table (11 minutes on 8 cores at commit e9d148c) |
+| `make mismatch CORNER=tt` | the skew bench's mismatch split by block, on the schematic. For each block of bedpam/mismatch.py (cml_rx, cml2cmos, segdrv for both driver cells, coupling for both coupling cells, and bias) the netlists are copied to build/mismatch/BLOCK with the mismatch of every other cell switched off, and 30 fixed-seed samples are run, then 30 more with every block's mismatch on. It prints and writes doc/mismatch_CORNER.rst, with each block's sigma, variance and share of the all-on variance, the sum of the block variances, the variance of the blocks' values added sample by sample, their correlation with the all-on samples (and with each block's samples shuffled), and the all-on mean, sigma and mean plus 3 sigma. A run that leaves fewer samples fails the target. CORNER is tt or a crossing of benches/crossings.toml (about 4 minutes on 8 cores) |
 | `make test` | pytest |
 | `make signoff` | both sign-off runs |
 
-The schematic view of `make tran` leaves out the core's wiring, which the extraction supplies. The LSB lanes are sized against the extracted wiring, so on the schematic the MSB and LSB lanes part by about 16 ps (`make tran optics` at tt, the skew between the bits of an arm).
+The core's SPICE level (spice/core.spice) carries wire loads taken net by net from the extraction of the drawn core, so the schematic view stands for the drawn core: the nominal skew agrees within 2.7 ps between the views at every corner of signoff/bedpam.toml, and the worst rise and fall within 8% (runs R and S above, datasheet section Skew on both views).
 
 ## Documents
 
-doc/datasheet.rst describes the design, its ports, operating conditions, layout, model, PAM-8 variant and results, and includes doc/rlm_supply.rst, which `make plots` generates. doc/crossings.rst records every bench at every crossing. doc/mismatch_tt.rst, which `make mismatch` generates, splits the skew's mismatch at tt by block on the schematic. doc/design_review.rst keeps the findings of the plan's reviews and the test that covers each. doc/failures.rst notes every design failure met, with its cause and fix.
+doc/datasheet.rst describes the design, its ports, operating conditions, layout, model, PAM-8 variant and results, and includes doc/results.rst (every row at every corner, `make results`) and doc/rlm_supply.rst (`make plots`). doc/crossings.rst records every bench at every crossing (`make crossings`). doc/mismatch_tt.rst, doc/mismatch_ss_cold.rst, doc/mismatch_ss_cold_vdrv_high.rst and doc/mismatch_fs_hot_vdrv_high.rst, which `make mismatch` generates, split the skew's mismatch by block on the schematic at tt, at ss_cold and at the two splits with the largest sampled skew on the extracted core. doc/design_review.rst keeps the findings of the plan's reviews and the test or run that covers each. doc/failures.rst notes every design failure met, with its cause and fix.
