@@ -14,14 +14,13 @@ class RecordError(Exception):
 
 
 # figures printed beside the rows, with no limit: the lanes' largest rise-minus-fall delay (signed)
-# and the largest pre-shoot of a segment past its rail
-EXTRAS = {"dcd_ps": ("skew", "largest"), "preshoot_mv": ("prbs", "max")}
+# and the largest pre-shoot of a segment past its rail, as label: (bench, printed name, how)
+EXTRAS = {"dcd_ps": ("skew", "dcd_ps", "largest"), "preshoot_mv": ("prbs", "preshoot_mv", "max")}
 
-# the same for the per-corner results, with each arm's skew on the skew pattern and the skew that
-# the optics gives on PRBS7 (the largest over the arms), as label: (bench, printed name, how)
+# the per-corner results add each arm's skew on the skew pattern and the skew that the optics
+# gives on PRBS7 (the largest over the arms)
 RESULT_EXTRAS = {"skew_a_ps": ("skew", "skew_a_ps", "max"), "skew_b_ps": ("skew", "skew_b_ps", "max"),
-                 "optics_skew_ps": ("prbs", "skew_ps", "max"), "dcd_ps": ("skew", "dcd_ps", "largest"),
-                 "preshoot_mv": ("prbs", "preshoot_mv", "max")}
+                 "optics_skew_ps": ("prbs", "skew_ps", "max"), **EXTRAS}
 
 
 def load(config):
@@ -96,6 +95,24 @@ def extra_cell(values, how):
     return f"{value:.3g}"
 
 
+def extra_at(folder, label, corner, open_items):
+    """Cell text of a figure printed beside the rows, from the plain run's bench at a corner,
+    listing a corner where the bench printed none."""
+    bench, figure, how = RESULT_EXTRAS[label]
+    found = printed(pathlib.Path(folder) / "all" / "spec" / bench / corner / "post.log", figure)
+    if not found:
+        open_items.append(f"{label} at {corner}: the run printed no value")
+        return "no value"
+    return extra_cell(found, how)
+
+
+def missed(open_items):
+    """Closing lines of a record: what was missed or gave no value."""
+    if not open_items:
+        return ["Every figure above meets its limit."]
+    return ["Missed or without a value:", ""] + [f"- {item}" for item in open_items]
+
+
 def worst(values, direction):
     return min(values) if direction == "min" else max(values)
 
@@ -158,16 +175,11 @@ def table(config, folder, run, sweep=None):
                     open_items.append(f"{name} at {corner}: the sample run gave no value")
                 continue
             cells.append(judged(name, corner, found, rows[name], open_items))
-        for figure, (bench, how) in EXTRAS.items():
+        for label in EXTRAS:
             if sweep is not None and corner not in sweep:
                 cells.append("not run")
-                continue
-            found = printed(folder / "all" / "spec" / bench / corner / "post.log", figure)
-            if not found:
-                cells.append("no value")
-                open_items.append(f"{figure} at {corner}: the run printed no value")
-                continue
-            cells.append(extra_cell(found, how))
+            else:
+                cells.append(extra_at(folder, label, corner, open_items))
         lines.append(cells)
     return header, lines, open_items, run
 
@@ -203,11 +215,7 @@ def render(header, lines, open_items, run):
             "sign, and preshoot_mv the largest move of a segment past its rail before an edge",
             "on PRBS7. skew_samples and skew_corners are the mean plus 3 sigma of 30 fixed-seed",
             "mismatch samples.", ""]
-    if open_items:
-        out += ["Missed or without a value:", ""]
-        out += [f"- {item}" for item in open_items]
-    else:
-        out.append("Every figure above meets its limit.")
+    out += missed(open_items)
     return "\n".join(out) + "\n"
 
 
@@ -251,16 +259,8 @@ def results(config, folder):
                 lines.append([f"{name}, no mismatch", ""] + [
                     f"{worst(found, direction):.4g}" if found and (where is None or corner in where) else ""
                     for corner, found in zip(corners, nominal)])
-    for label, (bench, figure, how) in RESULT_EXTRAS.items():
-        cells = [label, ""]
-        for corner in corners:
-            found = printed(folder / "all" / "spec" / bench / corner / "post.log", figure)
-            if not found:
-                cells.append("no value")
-                open_items.append(f"{label} at {corner}: the run printed no value")
-                continue
-            cells.append(extra_cell(found, how))
-        lines.append(cells)
+    for label in RESULT_EXTRAS:
+        lines.append([label, ""] + [extra_at(folder, label, corner, open_items) for corner in corners])
     return ["Row", "Limit"] + corners, lines, open_items
 
 
@@ -280,11 +280,7 @@ def render_results(header, lines, open_items, run):
         out.append(f"   * - {cells[0]}")
         out += [f"     - {cell}".rstrip() for cell in cells[1:]]
     out.append("")
-    if open_items:
-        out += ["Missed or without a value:", ""]
-        out += [f"- {item}" for item in open_items]
-    else:
-        out.append("Every figure above meets its limit.")
+    out += missed(open_items)
     return "\n".join(out) + "\n"
 
 
