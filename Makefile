@@ -38,7 +38,7 @@ TRAN_NEEDS = netlist
 endif
 
 .PHONY: all netlist stim install tran optics eye test signoff layout lvs-netlist drc lvs pex plots \
-    crossings results mismatch model model-check clean
+    crossings results mismatch model model-check wires clean
 
 all: netlist stim model layout
 
@@ -154,6 +154,11 @@ build/extracted/core.spice: build/layout/core.gds build/lvs/core.spice
 
 build/extracted/core_merged.spice: build/extracted/core.spice bedpam/merge.py $(INSTALLED)
 	$(PYTHON) -m bedpam.merge $< -o $@
+
+# each net's wiring capacitance in the core's extraction, in fF, from which the cw_ wire-load
+# estimates of spice/core.spice and the leaf schematics are rounded
+wires: build/extracted/core.spice $(INSTALLED)
+	$(PYTHON) -m bedpam.wires $< --min-ff 1
 
 # the datasheet's plots and RLM table: every corner of benches/supply.toml on the extracted core, and
 # the model's PRBS15 eye at tt; a missed limit still gives plots, and bedpam.plots fails on a run

@@ -19,7 +19,7 @@ xdrv_b_lsb cv_b_lsb seg_b_lsb s1_b_lsb s3_b_lsb vdd vdrv vss segdrv_lsb
 xcouple_lsb s1_a_lsb s1_b_lsb s3_a_lsb s3_b_lsb vdd vdrv vss coupling_lsb
 
 * wiring of the core's own nets for the schematic view, net by net from the extraction of
-* layout/core.tcl at commit 44fc357 (every capacitor on the net, rounded); the extraction replaces
+* layout/core.tcl at commit 44fc357 (every capacitor on the net, make wires, rounded); the extraction replaces
 * them in sign-off runs, and the LVS reference leaves them out
 cw_cv_a_msb cv_a_msb vss 17f
 cw_cv_b_msb cv_b_msb vss 17f

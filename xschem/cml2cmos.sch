@@ -325,7 +325,7 @@ C {devices/lab_pin.sym} 1720 130 0 0 {name=l91 sig_type=std_logic lab=out_head}
 C {devices/lab_pin.sym} 1720 70 0 0 {name=l92 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 100 0 0 {name=l93 sig_type=std_logic lab=vdd}
 T {header off in power-down, m12 leaks 3 uA at ff_hot} 1760 140 0 0 0.2 0.2 {}
-T {wiring estimates, net by net from the extraction of layout/core.tcl at commit 44fc357} -940 820 0 0 0.2 0.2 {}
+T {wiring estimates, net by net from the extraction of layout/core.tcl at commit 44fc357 (make wires), rounded} -940 820 0 0 0.2 0.2 {}
 C {devices/capa.sym} -900 900 0 0 {name=cw_sum m=1 value=12f}
 C {devices/lab_pin.sym} -900 870 0 0 {name=lw_sum_top lab=sum}
 C {devices/lab_pin.sym} -900 930 0 0 {name=lw_sum_bottom lab=vss}

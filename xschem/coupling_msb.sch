@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 1520 0 0 1 {name=l54 lab=foot}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1520 60 0 1 {name=l56 lab=vss}
 T {8 x mna: gate only reaches vdd, so a narrow footer weakens the coupling at low vdd} 1420 90 0 0 0.2 0.2 {}
-T {wiring estimates, net by net from the extraction of layout/core.tcl at commit 44fc357} -940 820 0 0 0.2 0.2 {}
+T {wiring estimates, net by net from the extraction of layout/core.tcl at commit 44fc357 (make wires), rounded} -940 820 0 0 0.2 0.2 {}
 C {devices/capa.sym} -900 900 0 0 {name=cw_head m=1 value=78f}
 C {devices/lab_pin.sym} -900 870 0 0 {name=lw_head_top lab=head}
 C {devices/lab_pin.sym} -900 930 0 0 {name=lw_head_bottom lab=vss}

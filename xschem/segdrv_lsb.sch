@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 320 430 0 1 {name=l38 lab=dummy}
 C {devices/lab_pin.sym} 320 460 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 320 490 0 1 {name=l40 lab=vss}
 T {minimum width, with mpd} 220 520 0 0 0.2 0.2 {}
-T {wiring estimates, net by net from the extraction of layout/core.tcl at commit 44fc357} -940 820 0 0 0.2 0.2 {}
+T {wiring estimates, net by net from the extraction of layout/core.tcl at commit 44fc357 (make wires), rounded} -940 820 0 0 0.2 0.2 {}
 C {devices/capa.sym} -900 900 0 0 {name=cw_stage2 m=1 value=12f}
 C {devices/lab_pin.sym} -900 870 0 0 {name=lw_stage2_top lab=stage2}
 C {devices/lab_pin.sym} -900 930 0 0 {name=lw_stage2_bottom lab=vss}

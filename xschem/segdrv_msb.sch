@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 1220 0 0 1 {name=l30 lab=out}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1220 60 0 1 {name=l32 lab=vss}
 T {edges near 35 ps into the segment at tt} 1120 90 0 0 0.2 0.2 {}
-T {wiring estimates, net by net from the extraction of layout/core.tcl at commit 44fc357} -940 820 0 0 0.2 0.2 {}
+T {wiring estimates, net by net from the extraction of layout/core.tcl at commit 44fc357 (make wires), rounded} -940 820 0 0 0.2 0.2 {}
 C {devices/capa.sym} -900 900 0 0 {name=cw_stage2 m=1 value=17f}
 C {devices/lab_pin.sym} -900 870 0 0 {name=lw_stage2_top lab=stage2}
 C {devices/lab_pin.sym} -900 930 0 0 {name=lw_stage2_bottom lab=vss}

@@ -91,6 +91,7 @@ The first runs the whole circuit on a PRBS7 stream at typical (schematic cells, 
 | `make layout` | the drawn core, build/layout/core.gds, from layout/core.tcl |
 | `make drc`, `make lvs` | those groups of `signoff run signoff/core.toml` |
 | `make pex` | the core's extraction (build/extracted/core.spice) and the same with parallel fingers merged |
+| `make wires` | each net's wiring capacitance in the core's extraction, in fF. The cw_ wire-load estimates of spice/core.spice and the leaf schematics are these figures rounded, from the extraction at commit 44fc357; after a change to layout/core.tcl they are read again here |
 | `make model` | the Verilog-A model compiled by OpenVAF into build/model |
 | `make model-check CORNER=tt` | the model bench at one corner, characterisation and then model and transistors on PRBS7, on the extracted core (VIEW=pex, the default for this target) or on the schematic (VIEW=sch, `signoff sim --schematic`). It prints both RLMs and their difference, each line headed by the view, and signoff's last line, which lists the cells simulated from their schematics. signoff's rows say "on the schematic" in either view, because the receivers and bias have no layout. The runs are kept in build/model/check_CORNER_VIEW |
 | `make plots` | the datasheet's plots in doc/plots and its RLM table doc/rlm_supply.rst, from runs of the extracted core at 15 process and supply corners and ss_cold, and of the model on PRBS15 (about 3 minutes on 8 cores at commit e80edbe) |
