@@ -255,10 +255,16 @@ def results(config, folder):
             nominal = [plain_values.get((name, corner))
                        or printed(folder / "all" / "spec" / bench / corner / "post.log", printed_name)
                        for corner in corners]
-            if any(nominal):
-                lines.append([f"{name}, no mismatch", ""] + [
-                    f"{worst(found, direction):.4g}" if found and (where is None or corner in where) else ""
-                    for corner, found in zip(corners, nominal)])
+            cells = [f"{name}, no mismatch", ""]
+            for corner, found in zip(corners, nominal):
+                if where is not None and corner not in where:
+                    cells.append("")
+                elif not found:
+                    cells.append("no value")
+                    open_items.append(f"{name} without mismatch at {corner}: the run gave no value")
+                else:
+                    cells.append(f"{worst(found, direction):.4g}")
+            lines.append(cells)
     for label in RESULT_EXTRAS:
         lines.append([label, ""] + [extra_at(folder, label, corner, open_items) for corner in corners])
     return ["Row", "Limit"] + corners, lines, open_items

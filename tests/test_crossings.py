@@ -249,3 +249,14 @@ def test_results_list_a_corner_without_a_value(tmp_path):
     rows = {cells[0]: cells[1:] for cells in lines}
     assert rows["rlm"][2] == "no value"
     assert "skew at tt: the run gave no value" in open_items
+    assert rows["skew, no mismatch"][1] == "7"
+
+
+def test_results_list_a_missing_nominal_skew(tmp_path):
+    samples = 'skew_corners,"fs_hot, 3sigma of 30 samples",26.5,ps,extracted\n'
+    config, folder = result_runs(tmp_path, "rlm,tt,0.98,,extracted\n", samples)
+    (folder / "all" / "spec" / "skew" / "fs_hot" / "post.log").unlink()
+    _, lines, open_items = crossings.results(config, folder)
+    rows = {cells[0]: cells[1:] for cells in lines}
+    assert rows["skew_corners, no mismatch"] == ["", "", "no value"]
+    assert "skew_corners without mismatch at fs_hot: the run gave no value" in open_items
