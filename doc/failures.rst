@@ -296,7 +296,7 @@ Idle current taken for a missing prefix
   happened to the PAM-8 variant's pd8 bench at 5.5 nA.
 
 Supply sweep without the coupling cells
-  ``make plots`` at commit e9d148c stopped with "the schematic of core has no
+  ``make plots`` at commit 4efe1f3 stopped with "the schematic of core has no
   .subckt coupling_msb": benches/supply.toml listed the cells of the lanes
   before the A/B coupling, so its sweep never ran and the plots were those of
   the earlier lane. No other configuration missed them. Fix: the coupling
