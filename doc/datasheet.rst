@@ -119,7 +119,7 @@ cml_rx
   Two 50 ohm res_high_po resistors (four 200 ohm strips each) terminate the
   pins into a centre tap decoupled by a 1.8 pF MIM capacitor. An NMOS pair
   (48/0.4 um, sized for matching) with 1 kohm res_high_po loads (5.7/15 um)
-  runs on a 0.96 mA tail mirrored 50 times from its 20 uA bias. The tail and
+  runs on a 1 mA tail mirrored 50 times from its 20 uA bias. The tail and
   loads put the output common mode near vdd - 0.5 V, which the converter's
   pair and mirror need for their saturation margin.
 
@@ -168,7 +168,7 @@ bias
   diode, and six PMOS copies source 20 uA into the bias diodes of the two
   receivers and four converters. In power-down a switch cuts the NMOS branch,
   the PMOS gates go to vdd and the outputs are clamped to vss. The iref diode
-  stays on, so the lanes follow their inputs again within 41.2 ns after
+  stays on, so the lanes follow their inputs again within 41.3 ns after
   pd falls (pd bench, worst corner in the results below).
 
 Layout
@@ -225,7 +225,7 @@ bedpam_lane
   The input difference, less the lane's offset, is limited by tanh with a
   scale of vlin. A line of six sections follows, each a time constant tau
   that limits its input with tanh(3 x), as an inverter stage does, so a line
-  long enough for the lane's 490 ps carries a one-symbol pulse whole. The
+  long enough for the lane's whole delay carries a one-symbol pulse whole. The
   line's output gates a pull-up of i_up tanh((vdrv - out) / 0.3 V) and a
   pull-down of i_down tanh(out / 0.3 V), which charge the segment load of the
   fixture outside the module. The gate's threshold sits at shift, which
