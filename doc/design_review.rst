@@ -446,8 +446,9 @@ core was redrawn.
        to 4.7 ps at the cold corners, and mean plus 3 sigma passes 27 ps at
        six splits and 30 ps at ss_cold_vdrv_high and sf_cold_vdrv_high
        (``make crossings``); the converter holds 54 to 69% of the variance
-       (``make mismatch`` at tt, ss_cold and ss_cold_vdrv_high). Open in
-       signoff/pending.
+       (``make mismatch`` at tt, ss_cold and ss_cold_vdrv_high). On the
+       schematic it also passes 30 ps at the vdrv-high split at 27 C and
+       100 C, which the crossings do not include. Open in signoff/pending.
      - row skew_corners (corner ss_cold_vdrv_high), ``make crossings``,
        ``make mismatch``
    * - M5

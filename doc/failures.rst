@@ -380,24 +380,31 @@ Skew at the splits on the extracted core
   -3.5 ps and narrowed the spread by 1.5 ps only; a stage 2 half again as
   wide made it worse (-14.8 and +12.9 ps). None was kept.
 
-Sampled skew at the cold vdrv-high splits
+Sampled skew at the vdrv-high splits
   ``make crossings`` on the revised core (commit 55c5b75, extracted) sampled
-  30 fixed-seed mismatch draws at fourteen crossings. Two exceed 30 ps at mean
-  plus 3 sigma: ss at -40 C with vdd 1.62 V and vdrv 1.98 V (33.95 ps, nominal
-  13.4 ps, sigma 4.7 ps) and sf at the same supplies (30.53 ps, sigma 4.6 ps).
-  Cause: the split's rise-minus-fall delay (+12 ps) adds to the larger
-  mismatch of the cold corners, where the converter and stage 1 run with
-  less overdrive. The split corners had been chosen by the nominal skew
-  alone, which put fs at 100 C (13.7 ps) ahead of ss at -40 C (13.4 ps) for
-  vdrv high. Fix so far: ss_cold_vdrv_high is now a corner of every row, so
-  the miss stands in signoff/pending; the three attempts of the previous
-  note are those recorded against it. ``make mismatch
-  CORNER=ss_cold_vdrv_high`` (schematic) gives the converter 54% of the
-  all-on variance (sigma 4.49 ps, mean 20.1 ps, 33.6 ps at mean plus 3
-  sigma). Worked from that table and not simulated: four times the
-  converter's device area would take the sigma to about 3.5 ps and the
-  figure to about 30.5 ps, still over the row with the mean unchanged, and
-  would load the receiver, whose bandwidth already misses its budget.
+  30 fixed-seed mismatch draws at fourteen crossings. Two exceed 30 ps at
+  mean plus 3 sigma: ss at -40 C with vdd 1.62 V and vdrv 1.98 V (33.95 ps,
+  nominal 13.4 ps, sigma 4.7 ps) and sf at the same supplies (30.53 ps,
+  sigma 4.6 ps). Cause: with vdrv above vdd, stage 3's gate swings only to
+  vdd while its PMOS source sits on vdrv, so each segment's rising edge lags
+  its falling edge (+12 ps), and at a 1-2 or 2-1 change the MSB and LSB
+  switch in opposite directions. The converters' mismatch adds to that. The
+  miss is not confined to the cold corners: on the schematic the skew
+  bench's 30 fixed-seed samples also exceed 30 ps at the same supplies at
+  27 C (tt) and at 100 C (ss, the worst), which ``make crossings`` does not
+  sample, while ff at 100 C stays under the row. Both cases are listed in
+  signoff/pending and are not corners of signoff/bedpam.toml. The split
+  corners had been chosen by the nominal skew alone, which put fs at 100 C
+  (13.7 ps) ahead of ss at -40 C (13.4 ps) for vdrv high. Fix so far:
+  ss_cold_vdrv_high is now a corner of every row, so the miss stands in
+  signoff/pending; the three attempts of the previous note are those
+  recorded against it. ``make mismatch CORNER=ss_cold_vdrv_high``
+  (schematic) gives the converter 54% of the all-on variance (sigma 4.49 ps,
+  mean 20.1 ps, 33.6 ps at mean plus 3 sigma). Worked from that table and
+  not simulated: four times the converter's device area would take the sigma
+  to about 3.5 ps and the figure to about 30.5 ps, still over the row with
+  the mean unchanged, and would load the receiver, whose bandwidth already
+  misses its budget.
 
 Model
 -----

@@ -61,7 +61,7 @@ The figures below are the worst over the seven corners of signoff/bedpam.toml: t
 | PAM-8 idle distance from a rail (project row) | at most 10% | 0.05% | ss_cold | schematic | R |
 | PAM-8 current with one rail off (project row) | at most 10 uA | 1.02 uA | ff_hot | schematic | R |
 
-Over the 25 crossings of doc/crossings.rst (run C) every row holds without mismatch; with 30 mismatch samples the skew exceeds 30 ps at ss_cold_vdrv_high (33.95 ps) and sf_cold_vdrv_high (30.53 ps). The plan's budgets are missed at the splits: nominal skew up to 16.5 ps against 12 ps, all-on sigma up to 4.7 ps against 3.5 ps at the cold corners. Segments pre-shoot by up to 99.8 mV (6.2% of vdrv) at ss_cold_vdrv_low against a 5% aim. The datasheet gives every corner, the electrical skew of each arm beside the optics' skew, and the skew's mismatch by block (`make mismatch`).
+Over the 25 crossings of doc/crossings.rst (run C) every row holds without mismatch; with 30 mismatch samples the skew exceeds 30 ps at ss_cold_vdrv_high (33.95 ps) and sf_cold_vdrv_high (30.53 ps). On the schematic the sampled skew also exceeds 30 ps at the vdrv-high split (vdd 1.62 V, vdrv 1.98 V) at 27 C and at 100 C, worst with ss transistors at 100 C, which the crossings do not include (listed in signoff/pending). The plan's budgets are missed at the splits: nominal skew up to 16.5 ps against 12 ps, all-on sigma up to 4.7 ps against 3.5 ps at the cold corners. Segments pre-shoot by up to 99.8 mV (6.2% of vdrv) at ss_cold_vdrv_low against a 5% aim. The datasheet gives every corner, the electrical skew of each arm beside the optics' skew, and the skew's mismatch by block (`make mismatch`).
 
 signoff/core.toml also holds the drawn core to zero DRC errors (KLayout deck and Magic's rules) and an LVS match, and its planted layout fault (arm B's converter inputs crossed back) is caught by LVS. The circuit faults of signoff/bedpam.toml are both in the receiver, which stays schematic. Its load resistors at twice their length are caught by the saturation margin (-134.9 mV at fs_hot_vdrv_high). One load resistor at twice its length gives the receiver an output offset that the characterisation carries into the model's receiver, and the model's RLM then misses its project row model_rlm at every corner (0.74 to 0.87 at all seven corners, the fault check of `.ci/run` on a clean clone at commit ba3e248, which also gave the -134.9 mV above).
 
