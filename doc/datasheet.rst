@@ -595,8 +595,8 @@ mismatch the skew exceeds 30 ps at ss_cold_vdrv_high (33.95 ps) and
 sf_cold_vdrv_high (30.53 ps), both in signoff/pending. On the schematic the
 sampled skew also exceeds 30 ps at the vdrv-high split (vdd 1.62 V, vdrv
 1.98 V) at 27 C and at 100 C, worst with ss transistors at 100 C, which the
-crossings do not include (the skew bench, 30 fixed-seed samples, tt at 27 C
-and ss at 100 C, listed in signoff/pending).
+crossings do not include (doc/failures.rst, Sampled skew at the vdrv-high
+splits, and signoff/pending).
 
 The core alone (signoff/core.toml, ``signoff sim signoff/core.toml lanes`` at
 commit f28e90b) gives its slowest segment edge as 39.5, 58.3 and 33.2 ps at

@@ -100,10 +100,13 @@ not built yet.
      - high
      - The n-wells of the PMOS devices in the output's rising path sit on
        vdrv, and the final-gate edge is sharpened (doc/failures.rst, three
-       attempts). That left the split skew over the limit; the revised lane
-       (L1 to L10 below) meets it.
+       attempts). That left the split skew over the limit. The revised lane
+       (L1 to L10 below) still misses 30 ps with vdd 1.62 V and vdrv 1.98 V
+       at ss -40 C, and on the schematic at 27 C and 100 C.
      - project row skew_corners at every corner beside tt, the two split
-       corners among them, and doc/crossings.rst
+       corners among them, and doc/crossings.rst. No row or crossing runs
+       the vdrv-high split at 27 C, or at 100 C with ss transistors
+       (signoff/pending)
    * - R8
      - A locked row with samples runs them at tt alone, and an added corner
        does not extend it, so a split corner alone would never be sampled.
@@ -446,9 +449,8 @@ core was redrawn.
        to 4.7 ps at the cold corners, and mean plus 3 sigma passes 27 ps at
        six splits and 30 ps at ss_cold_vdrv_high and sf_cold_vdrv_high
        (``make crossings``); the converter holds 54 to 69% of the variance
-       (``make mismatch`` at tt, ss_cold and ss_cold_vdrv_high). On the
-       schematic it also passes 30 ps at the vdrv-high split at 27 C and
-       100 C, which the crossings do not include. Open in signoff/pending.
+       (``make mismatch`` at tt, ss_cold and ss_cold_vdrv_high). Open in
+       signoff/pending.
      - row skew_corners (corner ss_cold_vdrv_high), ``make crossings``,
        ``make mismatch``
    * - M5

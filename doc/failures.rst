@@ -392,19 +392,20 @@ Sampled skew at the vdrv-high splits
   miss is not confined to the cold corners: on the schematic the skew
   bench's 30 fixed-seed samples also exceed 30 ps at the same supplies at
   27 C (tt) and at 100 C (ss, the worst), which ``make crossings`` does not
-  sample, while ff at 100 C stays under the row. Both cases are listed in
-  signoff/pending and are not corners of signoff/bedpam.toml. The split
-  corners had been chosen by the nominal skew alone, which put fs at 100 C
-  (13.7 ps) ahead of ss at -40 C (13.4 ps) for vdrv high. Fix so far:
-  ss_cold_vdrv_high is now a corner of every row, so the miss stands in
-  signoff/pending; the three attempts of the previous note are those
-  recorded against it. ``make mismatch CORNER=ss_cold_vdrv_high``
-  (schematic) gives the converter 54% of the all-on variance (sigma 4.49 ps,
-  mean 20.1 ps, 33.6 ps at mean plus 3 sigma). Worked from that table and
-  not simulated: four times the converter's device area would take the sigma
-  to about 3.5 ps and the figure to about 30.5 ps, still over the row with
-  the mean unchanged, and would load the receiver, whose bandwidth already
-  misses its budget.
+  sample, while ff at 100 C stays under the row. That run is part of neither
+  CI nor any make target, and its figures are not recorded in doc/. Both
+  cases are listed in signoff/pending and are not corners of
+  signoff/bedpam.toml. The split corners had been chosen by the nominal skew
+  alone, which put fs at 100 C (13.7 ps) ahead of ss at -40 C (13.4 ps) for
+  vdrv high. Fix so far: ss_cold_vdrv_high is now a corner of every row, so
+  the miss stands in signoff/pending; the three attempts of the previous
+  note are those recorded against it. ``make mismatch
+  CORNER=ss_cold_vdrv_high`` (schematic) gives the converter 54% of the
+  all-on variance (sigma 4.49 ps, mean 20.1 ps, 33.6 ps at mean plus 3
+  sigma). Worked from that table and not simulated: four times the
+  converter's device area would take the sigma to about 3.5 ps and the
+  figure to about 30.5 ps, still over the row with the mean unchanged, and
+  would load the receiver, whose bandwidth already misses its budget.
 
 Model
 -----
